@@ -1,4 +1,4 @@
-ls_up delay and static current
+shifter: level shifter delay
 .include ../cells/ls_up.sp
 vdd  vdd  0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,0 +1,45 @@
+transfer: gain, sensitivity and nonlinearity against surface potential
+*------------------------------------------------------------------------------
+* transfer.sp  Trimmed transfer of the nominal and offset sensors
+*------------------------------------------------------------------------------
+.include rig.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+let trimtarget = 2.008
+.endc
+
+* nominal sensor
+.include trim.sp
+.control
+dc vph0 4 10 0.25
+wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
+op
+echo "code $&trimcode" > transfer_nom.dat
+let isite = @n.xs0.xsite.nsg13_hv_nmos[ids]
+let im2 = @n.xch.xread.xcore.xm2.nsg13_hv_pmos[ids]
+echo "isite $&isite" >> transfer_nom.dat
+echo "im2 $&im2" >> transfer_nom.dat
+alterparam voff = -0.15
+reset
+.endc
+
+* sensor offset -150 mV
+.include trim.sp
+.control
+dc vph0 4 10 0.25
+wrdata transfer_m150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
+echo "code $&trimcode" > transfer_m150.dat
+alterparam voff = 0.15
+reset
+.endc
+
+* sensor offset +150 mV
+.include trim.sp
+.control
+dc vph0 4 10 0.25
+wrdata transfer_p150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
+echo "code $&trimcode" > transfer_p150.dat
+.endc
+.end

@@ -1,0 +1,23 @@
+*------------------------------------------------------------------------------
+* trim.sp  Bench trim search on OUT at pH 7
+*------------------------------------------------------------------------------
+* The deck sets trimtarget (V7 plus half an output LSB) and selects a pH-7
+* site before this block. The rule is that of the trim logic, the largest
+* code with OUT below the target.
+
+.control
+let trimcode = 0
+let trimbit = 32
+while trimbit >= 1
+  let trimtrial = trimcode + trimbit
+  alterparam code = $&trimtrial
+  reset
+  op
+  if v(out) < trimtarget
+    let trimcode = trimtrial
+  end
+  let trimbit = floor(trimbit / 2)
+end
+alterparam code = $&trimcode
+reset
+.endc

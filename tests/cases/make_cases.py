@@ -1,0 +1,82 @@
+#------------------------------------------------------------------------------
+# make_cases.py  Writes the synthetic bench outputs under tests/cases
+#------------------------------------------------------------------------------
+"""Generator of the known-answer cases. Run from the repository root:
+python3 tests/cases/make_cases.py. Its output is committed."""
+
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+COLUMNS = ["v-sweep", "v(out)", "v(xs0.gs)", "v(xch.node)", "v(xch.xread.vdsref)", "v(xch.outi)", "v(vdd)"]
+
+
+def gate(ph, offset=0.0):
+    return 0.945 - 0.053 * (ph - 7.5) - offset
+
+
+def transfer_table(gain, bow, lost_above=None, offset=0.0):
+    """OUT = 2 V + gain (gate - gate at pH 7) + bow 4 x (1 - x) over the pH 4 to 10 sweep."""
+    lines = [" ".join(COLUMNS)]
+    for step in range(25):
+        ph = 4.0 + 0.25 * step
+        share = (ph - 4.0) / 6.0
+        out = 2.0 + gain * (gate(ph, offset) - gate(7.0, offset)) + bow * 4 * share * (1 - share)
+        node = 0.75 if lost_above is None or ph <= lost_above else 0.70
+        lines.append(" ".join(f"{value:.9e}" for value in (ph, out, gate(ph, offset), node, 0.75, out, 3.3)))
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, name, text):
+    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    with open(os.path.join(HERE, folder, name), "w") as handle:
+        handle.write(text)
+
+
+def main():
+    # span 3 x 0.318 V = 0.954 V, bow 4.77 mV = 0.5 % of span
+    write("transfer", "transfer_nom.txt", transfer_table(3.0, 0.00477))
+    write("transfer", "transfer_nom.dat", "code 39\nisite 2.0e-05\nim2 1.7e-05\n")
+    write("transfer", "transfer_m150.txt", transfer_table(4.0, 0.0, lost_above=9.0, offset=-0.15))
+    write("transfer", "transfer_m150.dat", "code 4\n")
+    write("transfer", "transfer_p150.txt", transfer_table(2.0, 0.0, offset=0.15))
+    write("transfer", "transfer_p150.dat", "code 60\n")
+
+    # 160 mV/pH; the 85 C, 3.6 V point moves 24 mV = 0.15 pH, the 0 C, 3.0 V point -16 mV
+    sens = "\n".join([" ".join(COLUMNS[:7]),
+                      " ".join(f"{v:.6e}" for v in (4.0, 2.48, gate(4.0), 0.75, 0.75, 2.48, 3.3)),
+                      " ".join(f"{v:.6e}" for v in (10.0, 1.52, gate(10.0), 0.75, 0.75, 1.52, 3.3))]) + "\n"
+    write("drift", "drift_sens.txt", sens)
+    write("drift", "drift.dat", "code 39\n")
+    grid = ["vdd temp out node vdsref outi"]
+    for supply in (3.0, 3.3, 3.6):
+        for celsius in (0, 27, 85):
+            move = {(3.6, 85): 0.024, (3.0, 0): -0.016}.get((supply, celsius), 0.004 * (celsius - 27) / 58)
+            grid.append(f"{supply} {celsius} {2.0 + move:.6f} 0.7500 0.7501 {2.0 + move:.6f}")
+    write("drift", "drift_grid.dat", "\n".join(grid) + "\n")
+
+    # settle: S = 160 mV/pH, 1.6 mV after the up step (0.01 pH), 3.2 mV after the down step (0.02 pH)
+    write("settle", "settle.dat", "\n".join([
+        "code 39", "out_1 2.48", "node_1 0.7500", "vdsref_1 0.7500", "outi_1 2.48",
+        "out_2 1.52", "node_2 0.7500", "vdsref_2 0.7500", "outi_2 1.52", "vdd 3.3",
+        "after_up 1.5216", "after_down 2.4768"]) + "\n")
+
+    # power in W; the largest is at pH 4
+    write("power", "power.dat", "\n".join([
+        "code 39",
+        "power_4 4.1e-4", "node_4 0.75", "vdsref_4 0.75", "outi_4 2.5", "vdd_4 3.3",
+        "power_7 3.9e-4", "node_7 0.75", "vdsref_7 0.75", "outi_7 2.0", "vdd_7 3.3",
+        "power_10 3.8e-4", "node_10 0.75", "vdsref_10 0.75", "outi_10 1.5", "vdd_10 3.3"]) + "\n")
+
+    # loop: the least margin at pH 10 (62 deg), the least gain margin at code 63 (12 dB)
+    rows = ["ph code node vdsref outi vdd lowdb fc phase f180 gain180 lastdb",
+            "4 39 0.75 0.75 2.5 3.3 80 1.3e5 -100 5e6 -20 -90",
+            "7 39 0.75 0.75 2.0 3.3 80 1.1e5 -95 5e6 -25 -90",
+            "10 39 0.75 0.75 1.5 3.3 80 6e4 -118 5e6 -30 -90",
+            "7 0 0.75 0.75 0.4 3.3 80 9e4 -92 1e30 1e30 -60",
+            "7 63 0.75 0.75 2.6 3.3 80 1.3e5 -97 4e6 -12 -90"]
+    write("loop", "loop.dat", "code 39\n")
+    write("loop", "loop_states.dat", "\n".join(rows) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,196 @@
+#------------------------------------------------------------------------------
+# test_post.py  Bench figures from the synthetic cases
+#------------------------------------------------------------------------------
+import contextlib
+import io
+import os
+import shutil
+import tempfile
+import unittest
+
+from meas import post
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def run(bench, folder):
+    printed, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(errors):
+        status = post.main(["post", bench, folder])
+    figures = {}
+    for line in printed.getvalue().splitlines():
+        if " = " in line and not line.startswith("note:"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return status, figures
+
+
+class Copy:
+    """A scratch copy of one case folder."""
+
+    def __init__(self, bench):
+        self.folder = tempfile.mkdtemp()
+        for name in os.listdir(os.path.join(CASES, bench)):
+            shutil.copy(os.path.join(CASES, bench, name), self.folder)
+
+    def edit(self, name, old, new):
+        path = os.path.join(self.folder, name)
+        with open(path) as handle:
+            text = handle.read()
+        assert old in text, (name, old)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new, 1))
+
+    def remove(self, name):
+        os.unlink(os.path.join(self.folder, name))
+
+    def close(self):
+        shutil.rmtree(self.folder)
+
+
+class Case(unittest.TestCase):
+
+    def copy(self, bench):
+        copy = Copy(bench)
+        self.addCleanup(copy.close)
+        return copy
+
+    def assertFails(self, bench, folder):
+        status, _ = run(bench, folder)
+        self.assertEqual(status, 1)
+
+
+class Transfer(Case):
+
+    def test_known_answer(self):
+        status, found = run("transfer", os.path.join(CASES, "transfer"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(found["gain_vv"], 3.0, places=4)
+        self.assertAlmostEqual(found["sens_mv_ph"], 159.0, places=2)
+        self.assertAlmostEqual(found["inl_pct"], 0.5, places=3)
+        self.assertAlmostEqual(found["c_pct"], 15.0, places=3)
+        self.assertEqual((found["phlow_m150"], found["phhigh_m150"]), (4.0, 9.0))
+        self.assertEqual(found["gain_m150_vv"], 0.0)
+        self.assertAlmostEqual(found["gain_p150_vv"], 2.0, places=4)
+
+    def test_a_lost_point_prints_failing_values(self):
+        copy = self.copy("transfer")
+        copy.edit("transfer_nom.txt", "7.500000000e-01", "7.700000000e-01")
+        status, found = run("transfer", copy.folder)
+        self.assertEqual(status, 0)
+        self.assertEqual((found["gain_vv"], found["inl_pct"]), (0.0, 100.0))
+
+    def test_garbled_or_missing_input_fails(self):
+        copy = self.copy("transfer")
+        copy.edit("transfer_nom.txt", "v(xch.node)", "v(node)")
+        self.assertFails("transfer", copy.folder)
+        copy = self.copy("transfer")
+        copy.edit("transfer_nom.dat", "im2 1.7e-05", "im2 1.7e-O5")
+        self.assertFails("transfer", copy.folder)
+        copy = self.copy("transfer")
+        copy.remove("transfer_p150.txt")
+        self.assertFails("transfer", copy.folder)
+
+
+class Drift(Case):
+
+    def test_known_answer(self):
+        status, found = run("drift", os.path.join(CASES, "drift"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(found["sens_mv_ph"], 160.0, places=3)
+        self.assertAlmostEqual(found["drift_ph"], 0.15, places=6)
+
+    def test_worst_in_the_other_order(self):
+        copy = self.copy("drift")
+        copy.edit("drift_grid.dat", "3.0 0 1.984000", "3.0 0 1.960000")
+        status, found = run("drift", copy.folder)
+        self.assertAlmostEqual(found["drift_ph"], 0.25, places=6)
+
+    def test_incomplete_grid_fails(self):
+        copy = self.copy("drift")
+        copy.edit("drift_grid.dat", "3.6 85", "3.6 86")
+        self.assertFails("drift", copy.folder)
+
+
+class Settle(Case):
+
+    def test_known_answer_both_orders(self):
+        status, found = run("settle", os.path.join(CASES, "settle"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(found["err_up_ph"], 0.01, places=6)
+        self.assertAlmostEqual(found["err_down_ph"], 0.02, places=6)
+        self.assertAlmostEqual(found["err_ph"], 0.02, places=6)
+        copy = self.copy("settle")
+        copy.edit("settle.dat", "after_up 1.5216", "after_up 1.5248")
+        copy.edit("settle.dat", "after_down 2.4768", "after_down 2.4784")
+        status, found = run("settle", copy.folder)
+        self.assertAlmostEqual(found["err_ph"], 0.03, places=6)
+
+    def test_a_measure_that_did_not_run_fails(self):
+        copy = self.copy("settle")
+        copy.edit("settle.dat", "after_down 2.4768", "after_down 1e+30")
+        self.assertFails("settle", copy.folder)
+
+    def test_swapped_sites_print_a_failing_value(self):
+        copy = self.copy("settle")
+        copy.edit("settle.dat", "out_1 2.48", "out_1 1.40")
+        status, found = run("settle", copy.folder)
+        self.assertEqual(found["err_ph"], 99.0)
+
+
+class Power(Case):
+
+    def test_known_answer(self):
+        status, found = run("power", os.path.join(CASES, "power"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(found["power_mw"], 0.41, places=6)
+        copy = self.copy("power")
+        copy.edit("power.dat", "power_10 3.8e-4", "power_10 4.5e-4")
+        self.assertAlmostEqual(run("power", copy.folder)[1]["power_mw"], 0.45, places=6)
+
+    def test_missing_point_fails(self):
+        copy = self.copy("power")
+        copy.edit("power.dat", "power_7 3.9e-4\n", "")
+        self.assertFails("power", copy.folder)
+
+
+class Loop(Case):
+
+    def test_known_answer(self):
+        status, found = run("loop", os.path.join(CASES, "loop"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(found["pm_deg"], 62.0, places=6)
+        self.assertAlmostEqual(found["gm_db"], 12.0, places=6)
+
+    def test_worst_in_the_other_order(self):
+        copy = self.copy("loop")
+        copy.edit("loop_states.dat", "4 39 0.75 0.75 2.5 3.3 80 1.3e5 -100 5e6 -20", "4 39 0.75 0.75 2.5 3.3 80 1.3e5 -140 5e6 -8")
+        status, found = run("loop", copy.folder)
+        self.assertAlmostEqual(found["pm_deg"], 40.0, places=6)
+        self.assertAlmostEqual(found["gm_db"], 8.0, places=6)
+
+    def test_a_lost_state_prints_zero(self):
+        copy = self.copy("loop")
+        copy.edit("loop_states.dat", "7 63 0.75 0.75 2.6", "7 63 0.80 0.75 2.6")
+        status, found = run("loop", copy.folder)
+        self.assertEqual((found["pm_deg"], found["gm_db"]), (0.0, 0.0))
+
+    def test_short_or_garbled_input_fails(self):
+        copy = self.copy("loop")
+        copy.edit("loop_states.dat", "7 63 0.75 0.75 2.6 3.3 80 1.3e5 -97 4e6 -12 -90\n", "")
+        self.assertFails("loop", copy.folder)
+        copy = self.copy("loop")
+        copy.edit("loop_states.dat", "-95", "-9S")
+        self.assertFails("loop", copy.folder)
+
+
+class Usage(unittest.TestCase):
+
+    def test_unknown_bench_or_no_folder(self):
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(post.main(["post", "nobench", CASES]), 2)
+            self.assertEqual(post.main(["post"]), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
