@@ -1,13 +1,21 @@
 # ------------------------------------------------------------------------------
-# Makefile  build and test targets of the channel
+# Makefile  build, test and demo targets of the channel
 # ------------------------------------------------------------------------------
 IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
 
 RTL_DIR  := build/rtl
+DEMO_DIR := build/demo
+VENV     := build/venv
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: rtl test-rtl synth-rtl
+.PHONY: all rtl test test-meas test-rtl synth-rtl signoff demo
+
+all: rtl
 
 # ------------------------------------------------------------------------------
 # trim logic
@@ -28,5 +36,34 @@ synth-rtl: rtl/trim_ctrl.sv | $(RTL_DIR)
 	$(YOSYS) -q -l $(RTL_DIR)/trim_ctrl.yosys.log \
 	  -p "read_slang $<; synth -top trim_ctrl; check -assert; stat"
 
-$(RTL_DIR):
+$(RTL_DIR) $(DEMO_DIR):
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# tests
+# ------------------------------------------------------------------------------
+test-meas:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+# Every configuration is run whole. OPEN passes here because every open item
+# stands in signoff/pending, which is printed at the end.
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: test-meas test-rtl synth-rtl signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# main job: the whole channel at tt
+# ------------------------------------------------------------------------------
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet matplotlib
+
+demo: rtl $(VENV)/bin/python | $(DEMO_DIR)
+	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
+	$(VENV)/bin/python -m meas.demo $(CHANNEL_RUN) $(DEMO_DIR)/channel_tt.png

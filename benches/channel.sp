@@ -52,7 +52,7 @@ cclip  clip  0     20f
 set wr_singlescale
 set wr_vecnames
 tran 50n 360u
-wrdata channel_wave.txt v(out) v(xch.outi) v(tgt) v(cmp_ck) v(cmp_q) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(sel0) v(sel1)
+wrdata channel_wave.txt v(out) v(xch.outi) v(tgt) v(cmp_ck) v(cmp_q) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(sel0) v(sel1) v(vddd)
 echo "v7 2.0" > channel.dat
 foreach moment 239u 269u 299u 329u 359u
   let reading = 1e30

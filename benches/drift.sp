@@ -15,10 +15,13 @@ let outnow = 0
 let nodenow = 0
 let refnow = 0
 let outinow = 0
+let offsetindex = 0
+let offsetnow = 0
+compose offsetvalues values -0.15 0.15
 .endc
 
+* nominal sensor
 .include trim.sp
-
 .control
 dc vph0 4 10 6
 wrdata drift_sens.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
@@ -38,4 +41,8 @@ foreach supply 3.0 3.3 3.6
   end
 end
 .endc
+
+* offset sensors, trimmed the same way
+.include drift_offset.sp
+.include drift_offset.sp
 .end

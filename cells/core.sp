@@ -6,7 +6,7 @@
 * readout devices
 xm1    vdd   vbias node vss  sg13_hv_nmos w=2.2u l=4u    $ about 3.3 uA at Vgs 1.15 V with body effect, sets the NODE pole
 xm2    node  vgp   outi outi sg13_hv_pmos w=2.4u l=2u    $ own n-well on OUTI, about 18 uA at Vsg 1.7 V, gm/Id 1.9
-xkeep  node  vk    outi vss  sg13_hv_nmos w=1u   l=0.5u  $ off while OUTI is above about 0.35 V
+xkeep  node  vk    outi vss  sg13_hv_nmos w=8u   l=0.5u  $ off above OUTI 0.35 V, takes 26 uA at code 0, pH 10
 
 * reference divider from VBIAS
 xr1    vbias vk    vss rhigh w=0.5e-6 l=147e-6           $ 2 uA chain, 400 k
@@ -25,5 +25,5 @@ xmne   vgp   w     vss  vss  sg13_hv_nmos w=4u   l=2u
 xmpr   vgp   vgp   vbias vbias sg13_hv_pmos w=0.82u l=2u $ sets V7 2.00 V where C is 16 % of the site current, the least bow
 
 * DAC reference, a copy of the replica current
-xmpc   iref  z     vbias vbias sg13_hv_pmos w=3.65u l=2u $ 4.56 uA nominal, I_LSB is an eighth of it
+xmpc   iref  z     vbias vbias sg13_hv_pmos w=5.5u l=2u  $ 6.9 uA, I_LSB an eighth, +-180 mV at ss_cold and VBIAS 1.881 V
 .ends core

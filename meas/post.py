@@ -57,6 +57,7 @@ def transfer(folder):
         if span is None:
             note(f"the {label} sensor does not regulate at pH 7")
             show(f"gain_{label}_vv", FAIL["gain"])
+            show(f"inl_{label}_pct", FAIL["inl"])
             continue
         show(f"phlow_{label}", span[0])
         show(f"phhigh_{label}", span[1])
@@ -66,38 +67,55 @@ def transfer(folder):
         else:
             note(f"the {label} sensor regulates from pH {span[0]:g} to {span[1]:g} only")
             show(f"gain_{label}_vv", FAIL["gain"])
+            show(f"inl_{label}_pct", FAIL["inl"])
 
 
 # ---- drift --------------------------------------------------------------------
 
+GRID_FIELDS = ["vdd", "temp", "out", "node", "vdsref", "outi"]
+
+
+def grid_drift(folder, name, sensitivity):
+    """Largest pH-7 move of one grid file, or None where the loop lost regulation."""
+    rows = figures.read_rows(os.path.join(folder, name), GRID_FIELDS)
+    grid = sorted((row["vdd"], row["temp"]) for row in rows)
+    if grid != sorted((supply, celsius) for supply in (3.0, 3.3, 3.6) for celsius in (0, 27, 85)):
+        raise BadData(f"{name} holds {grid}, not the 3 x 3 grid")
+    lost = [row for row in rows if not figures.regulated([row["node"]], [row["vdsref"]], [row["outi"]], row["vdd"])[0]]
+    for row in lost:
+        note(f"{name}: the loop does not regulate at {row['vdd']:g} V, {row['temp']:g} C")
+    if lost:
+        return None
+    base = next(row["out"] for row in rows if (row["vdd"], row["temp"]) == (3.3, 27))
+    moves = [figures.error_ph(row["out"], base, sensitivity) for row in rows]
+    worst = max(range(len(rows)), key=moves.__getitem__)
+    note(f"{name}: largest move at {rows[worst]['vdd']:g} V, {rows[worst]['temp']:g} C")
+    return moves[worst]
+
+
 def drift(folder):
     table, flags = sweep(folder, "drift_sens")
+    labels = {"drift_ph": "drift_grid.dat", "drift_m150_ph": "drift_grid_m150.dat",
+              "drift_p150_ph": "drift_grid_p150.dat"}
     if not all(flags):
         note("the loop does not regulate at pH 4 or 10 at the trim condition")
-        show("drift_ph", FAIL["ph"])
+        for figure in labels:
+            show(figure, FAIL["ph"])
         return
     sensitivity = figures.sensitivity_mv_ph(table["v-sweep"], table["v(out)"]) * 1e-3
     if sensitivity <= 0:
         note("OUT does not fall as pH rises")
-        show("drift_ph", FAIL["ph"])
+        for figure in labels:
+            show(figure, FAIL["ph"])
         return
-    show("code", figures.read_values(os.path.join(folder, "drift.dat"))["code"])
-    rows = figures.read_rows(os.path.join(folder, "drift_grid.dat"), ["vdd", "temp", "out", "node", "vdsref", "outi"])
-    grid = sorted((row["vdd"], row["temp"]) for row in rows)
-    if grid != sorted((supply, celsius) for supply in (3.0, 3.3, 3.6) for celsius in (0, 27, 85)):
-        raise BadData(f"drift_grid.dat holds {grid}, not the 3 x 3 grid")
-    lost = [row for row in rows if not figures.regulated([row["node"]], [row["vdsref"]], [row["outi"]], row["vdd"])[0]]
-    if lost:
-        for row in lost:
-            note(f"the loop does not regulate at {row['vdd']:g} V, {row['temp']:g} C")
-        show("drift_ph", FAIL["ph"])
-        return
-    base = next(row["out"] for row in rows if (row["vdd"], row["temp"]) == (3.3, 27))
-    moves = [figures.error_ph(row["out"], base, sensitivity) for row in rows]
-    worst = max(range(len(rows)), key=moves.__getitem__)
-    note(f"largest move at {rows[worst]['vdd']:g} V, {rows[worst]['temp']:g} C")
+    codes = figures.read_values(os.path.join(folder, "drift.dat"))
+    show("code", codes["code"])
+    show("code_m150", codes["code_m150"])
+    show("code_p150", codes["code_p150"])
     show("sens_mv_ph", sensitivity * 1e3)
-    show("drift_ph", moves[worst])
+    for figure, name in labels.items():
+        move = grid_drift(folder, name, sensitivity)
+        show(figure, FAIL["ph"] if move is None else move)
 
 
 # ---- settle -------------------------------------------------------------------

@@ -111,6 +111,16 @@ class Drift(Case):
         copy.edit("drift_grid.dat", "3.6 85", "3.6 86")
         self.assertFails("drift", copy.folder)
 
+    def test_offset_sensors(self):
+        status, found = run("drift", os.path.join(CASES, "drift"))
+        self.assertAlmostEqual(found["drift_m150_ph"], 0.2, places=6)
+        self.assertAlmostEqual(found["drift_p150_ph"], 0.25, places=6)
+
+    def test_missing_offset_grid_fails(self):
+        copy = self.copy("drift")
+        copy.remove("drift_grid_p150.dat")
+        self.assertFails("drift", copy.folder)
+
 
 class Settle(Case):
 

@@ -46,13 +46,17 @@ def main():
                       " ".join(f"{v:.6e}" for v in (4.0, 2.48, gate(4.0), 0.75, 0.75, 2.48, 3.3)),
                       " ".join(f"{v:.6e}" for v in (10.0, 1.52, gate(10.0), 0.75, 0.75, 1.52, 3.3))]) + "\n"
     write("drift", "drift_sens.txt", sens)
-    write("drift", "drift.dat", "code 39\n")
-    grid = ["vdd temp out node vdsref outi"]
-    for supply in (3.0, 3.3, 3.6):
-        for celsius in (0, 27, 85):
-            move = {(3.6, 85): 0.024, (3.0, 0): -0.016}.get((supply, celsius), 0.004 * (celsius - 27) / 58)
-            grid.append(f"{supply} {celsius} {2.0 + move:.6f} 0.7500 0.7501 {2.0 + move:.6f}")
-    write("drift", "drift_grid.dat", "\n".join(grid) + "\n")
+    write("drift", "drift.dat", "code 39\ncode_m150 4\ncode_p150 60\n")
+    # offset sensors: -150 mV moves -32 mV at 0 C, 3.0 V (0.2 pH); +150 mV moves 40 mV at 85 C, 3.6 V (0.25 pH)
+    for name, corners in (("drift_grid.dat", {(3.6, 85): 0.024, (3.0, 0): -0.016}),
+                          ("drift_grid_m150.dat", {(3.6, 85): 0.008, (3.0, 0): -0.032}),
+                          ("drift_grid_p150.dat", {(3.6, 85): 0.040, (3.0, 0): -0.020})):
+        grid = ["vdd temp out node vdsref outi"]
+        for supply in (3.0, 3.3, 3.6):
+            for celsius in (0, 27, 85):
+                move = corners.get((supply, celsius), 0.004 * (celsius - 27) / 58)
+                grid.append(f"{supply} {celsius} {2.0 + move:.6f} 0.7500 0.7501 {2.0 + move:.6f}")
+        write("drift", name, "\n".join(grid) + "\n")
 
     # settle: S = 160 mV/pH, 1.6 mV after the up step (0.01 pH), 3.2 mV after the down step (0.02 pH)
     write("settle", "settle.dat", "\n".join([
