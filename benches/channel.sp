@@ -6,7 +6,7 @@ channel: whole channel trims itself from a supply ramp, then reads its sites
 .include isfet.sp
 .include trim_logic.sp
 
-.param vbias_v=1.9 vref_v=0.945 tgt_v=2.008 v7=2.0
+.param vbias_v=1.9 vref_v=0.945 tgt_v=2.012 v7=2.0
 
 * supplies ramp together
 vdd    vdd   0     pwl(0 0 10u {vdd})

@@ -10,7 +10,6 @@ set wr_vecnames
 alterparam vdd = 3.3
 reset
 option temp=27
-let trimtarget = 2.008
 let outnow = 0
 let nodenow = 0
 let refnow = 0

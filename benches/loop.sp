@@ -42,7 +42,7 @@ rd4    d4s   d4    2k
 rd5    d5s   d5    2k
 
 * tester pin, comparator clock held low
-vtgt   tgts  0     2.008
+vtgt   tgts  0     2.012
 rtgt   tgts  tgt   10k
 ctgt   tgt   0     5p
 vck    cks   0     0
@@ -66,7 +66,6 @@ cpad   out   0     10p
 cq     cmp_q 0     20f
 
 .control
-let trimtarget = 2.008
 compose acidities values 4 7 10 7 7
 compose codes values 99 99 99 0 63
 let state = 0

@@ -3,11 +3,6 @@ power: supply power of the trimmed channel at pH 4, 7 and 10
 * power.sp  Power from VDD, VDDD and VBIAS, comparator idle
 *------------------------------------------------------------------------------
 .include rig.sp
-
-.control
-let trimtarget = 2.008
-.endc
-
 .include trim.sp
 
 .control

@@ -6,7 +6,7 @@
 
 .param code=38 sel=0 ph0=7 ph1=7 ph2=7 ph3=7 voff=0
 .param selnext=0 tswitch=1 tback=2
-.param vbias_v=1.9 vref_v=0.945 tgt_v=2.008
+.param vbias_v=1.9 vref_v=0.945 tgt_v=2.012
 
 * supplies and bias reference
 vdd    vdd   0     {vdd}

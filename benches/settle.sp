@@ -11,7 +11,6 @@ alterparam ph1 = 4
 alterparam ph2 = 10
 alterparam sel = 0
 reset
-let trimtarget = 2.008
 let up20 = 0
 let down20 = 0
 let outnow = 0

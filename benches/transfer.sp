@@ -7,7 +7,6 @@ transfer: gain, sensitivity and nonlinearity against surface potential
 .control
 set wr_singlescale
 set wr_vecnames
-let trimtarget = 2.008
 .endc
 
 * nominal sensor

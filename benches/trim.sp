@@ -1,11 +1,12 @@
 *------------------------------------------------------------------------------
 * trim.sp  Bench trim search on OUT at pH 7
 *------------------------------------------------------------------------------
-* The deck sets trimtarget (V7 plus half an output LSB) and selects a pH-7
-* site before this block. The rule is that of the trim logic, the largest
-* code with OUT below the target.
+* The deck selects a pH-7 site before this block. The rule is that of the
+* trim logic, the largest code with OUT below the target, which is V7 plus
+* half an output LSB (0.86 uA over the 36 uS of M2 is 24 mV).
 
 .control
+let trimtarget = 2.012
 let trimcode = 0
 let trimbit = 32
 while trimbit >= 1

@@ -41,13 +41,24 @@ replica that makes VGP takes out most of the sum. The sensor's own surface
 potential term (psi at pH 7 scales with absolute temperature) is 17 mV of the
 42 mV worst move at tt (3.0 V, 85 C).
 
-2 Design failures
+2 Mismatch record
+=================
+
+The comparator and DAC benches were run with ten fixed-seed mismatch samples at
+tt, outside CI (``signoff sim signoff/channel.toml comp --corner tt --samples
+10`` and the same for ``dac``). The comparator offset at OUTI = 2.1 V had a
+sigma of 0.75 mV (largest 1.6 mV) against the plan's 1.5 mV. The DAC's largest
+DNL over the samples was 0.094 LSB (sigma 0.026 LSB) against 0.25 LSB, and the
+bit weights stayed within 0.5 % of binary. Ten samples give only a rough sigma.
+The trim model will run 30.
+
+3 Design failures
 =================
 
 Each failure met while designing is listed below with its cause and the fix as
 built.
 
-2.1 Bench included in place of a cell
+3.1 Bench included in place of a cell
 -------------------------------------
 
 Run on its own, a bench named like a cell (the level-shifter bench, later the
@@ -55,7 +66,7 @@ comparator bench) was read in place of the cell, because ngspice looks for an
 included file next to the including deck first. The benches were renamed
 (``shifter.sp``, ``comparator.sp``) so that no bench shares a cell's name.
 
-2.2 No operating point with the real selector and DAC
+3.2 No operating point with the real selector and DAC
 -----------------------------------------------------
 
 Once ``mux4`` and ``dac6`` replaced their stand-ins, every operating point of
@@ -66,7 +77,7 @@ near singular during gmin stepping. A shunt of 1 Tohm on every node
 (``rshunt=1e12`` in the simulator options) fixes it. It loads a node by 1 pA/V,
 far below the 1 nA leakage budgets.
 
-2.3 DAC range short at the slow corner
+3.3 DAC range short at the slow corner
 --------------------------------------
 
 With the planned LSB of 0.57 uA and a pedestal of 38.5 units, the range bench
@@ -77,7 +88,7 @@ was widened for an LSB of about 0.86 uA at tt, and the pedestal was moved to
 40 units (5 sinks mirrored 1 to 8). The low end of VBIAS (1.881 V) sets the
 sizing, because the replica current falls faster than the site current there.
 
-2.4 Keeper too weak for the larger pedestal
+3.4 Keeper too weak for the larger pedestal
 -------------------------------------------
 
 After the pedestal grew, the loop lost regulation at pH 7 and code 0 (OUTI at
@@ -86,7 +97,7 @@ NODE through the keeper, and the 1u/0.5u keeper could pass it only with OUTI
 below ground. The keeper is now 8u/0.5u. With VK at 1.10 V it stays off while
 OUTI is above about 0.35 V.
 
-2.5 Power close to the limit
+3.5 Power close to the limit
 ----------------------------
 
 The larger DAC current brought the channel to 0.492 mW at tt against
@@ -94,7 +105,7 @@ The larger DAC current brought the channel to 0.492 mW at tt against
 now has one input device for eight outputs, so its input branch carries one
 eighth of the pedestal.
 
-2.6 Gain of trimmed offset sensors
+3.6 Gain of trimmed offset sensors
 ----------------------------------
 
 The trim restores the pH-7 output of an offset sensor, but not its ISFET

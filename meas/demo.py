@@ -53,7 +53,7 @@ def plot(table, rows, path):
     top.plot(time_us, table["v(tgt)"], "--", label="TGT")
     for site, applied, moment, out, read, error in rows:
         top.annotate(f"site {site}, pH {applied:g}", (float(moment[:-1]), out), fontsize=7,
-                     xytext=(-60, 8), textcoords="offset points")
+                     xytext=(-45, 6), textcoords="offset points")
     top.set_ylabel("V")
     top.legend(loc="lower right", fontsize=8)
     top.grid(True, alpha=0.3)

@@ -18,11 +18,7 @@ class BadData(Exception):
 
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BadData(f"{path}: {error.strerror}") from None
+    lines = _split_lines(path)
     if len(lines) < 2:
         raise BadData(f"{path}: no data rows")
     header = lines[0]
@@ -62,11 +58,7 @@ def read_values(path):
 
 def read_rows(path, names):
     """Lines of whitespace-separated numbers under a header line that holds exactly the names."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BadData(f"{path}: {error.strerror}") from None
+    lines = _split_lines(path)
     if not lines or lines[0] != list(names):
         raise BadData(f"{path}: the header is not {' '.join(names)}")
     if len(lines) < 2:
@@ -77,6 +69,15 @@ def read_rows(path, names):
             raise BadData(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         rows.append({name: _number(field, path, number) for name, field in zip(names, fields)})
     return rows
+
+
+def _split_lines(path):
+    """The non-blank lines of a file, split at white space."""
+    try:
+        with open(path) as handle:
+            return [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BadData(f"{path}: {error.strerror}") from None
 
 
 def _number(field, path, number):

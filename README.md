@@ -50,9 +50,55 @@ drawn yet, so no figure comes from an extracted layout, and the model is not bui
 figure's row, limit and corner are in the following table. A row marked open stands in
 `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| gain | transfer.gain_vv | >= 2.7 | V/V | 3.34 | 3.08 | 3.68 | met |
+| sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 176.8 |  |  | met |
+| nonlinearity | transfer.inl_pct | <= 1 | % of span | 0.531 | 1.33 | 2.76 | open |
+| drift | drift.drift_ph | <= 0.5 | pH | 0.236 | 0.279 | 0.191 | met |
+| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.236 | 0.279 | 0.191 | stretch, missed |
+| settling | settle.err_ph | <= 0.02 | pH | 4.5e-04 | 0.0013 | 1.3e-04 | met |
+| power | power.power_mw | <= 0.5 | mW | 0.479 |  |  | met |
+| function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.022 |  |  | met |
+| function | channel.trim_err_ph | <= 0.2 | pH | 0.022 | 0.079 | 0.02 | met |
+| stability | loop.pm_deg | >= 45 | deg | 83.4 | 84.02 | 81.91 | met |
+| stability_gain_margin | loop.gm_db | >= 10 | dB | 25.75 | 25.86 | 23.86 | met |
+| gain_offset_low | transfer.gain_m150_vv | >= 2.7 | V/V | 7.37 | 8.09 | 6.28 | met |
+| gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.79 | 1.42 | 2.22 | open |
+| nonlinearity_offset_low | transfer.inl_m150_pct | <= 1 | % of span | 26.02 | 30.52 | 18.94 | open |
+| nonlinearity_offset_high | transfer.inl_p150_pct | <= 1 | % of span | 12.81 | 16.95 | 8.9 | open |
+| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.303 | 0.466 | 0.145 | met |
+| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.383 | 0.467 | 0.308 | met |
+| trim_range_low | range.range_lo_mv | <= -180 | mV | -236.3 | -207.9 | -280.4 | met |
+| trim_range_high | range.range_hi_mv | >= 180 | mV | 402.7 | 294.3 | >= 600 | met |
+| gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.31 | 2.99 | 3.64 | met |
+| nonlinearity_vbias | transfer.inl_pct | <= 1 | % of span | 0.713 | 2.05 | 3.14 | open |
+| drift_vbias | drift.drift_ph | <= 0.5 | pH | 0.241 | 0.311 | 0.198 | met |
+| trim_range_low_vbias | range.range_lo_mv | <= -180 | mV | -225.4 | -197.2 | -269.5 | met |
+| trim_range_high_vbias | range.range_hi_mv | >= 180 | mV | 335.3 | 252.6 | 536.1 | met |
+| mux_on_resistance | mux.ron_ohm | <= 500 | ohm | 151.4 | 167.3 | 156.4 | met |
+| mux_leakage | mux.leak_na | <= 1 | nA | 0.068 | 0.014 | 0.422 | met |
+| mux_break_before_make | mux.gap_ns | >= 0 | ns | 0.294 | 0.474 | 0.191 | met |
+| dac_dnl | dac.dnl_lsb | <= 0.25 | LSB | 2.0e-08 | 1.2e-05 | 2.2e-08 | met |
+| comp_decision | comp.decision_ns | <= 200 | ns | 19.99 | 21.81 | 20.02 | met |
+| comp_idle | comp.idle_na | <= 10 | nA | 0.342 | 0.307 | 0.872 | met |
+| comp_kickback | comp.kickback_us | <= 2 | us | 0.810 | 0.968 | 0.669 | met |
+| pad_leakage | esd.leak_hot_na | <= 1 | nA | 0.173 | 0.088 | 0.494 | met |
+| shifter_delay | shifter.delay_rise_ns | <= 50 | ns | 1.73 | 2.43 | 1.14 | met |
+| shifter_delay_fall | shifter.delay_fall_ns | <= 50 | ns | 8.41 | 9.79 | 7.6 | met |
+| trim_error | trim_model.err_ph | <= 0.2 |  | | | | open, not built |
+| model_agreement | model.gain_err_pct | <= 3 |  | | | | open, not built |
+| logic_bench | logic.failures | <= 0 |  | | | | open, not built |
+| logic_reset | reset.unknowns | <= 0 |  | | | | open, not built |
+| flow_violations | flow.violations | <= 0 |  | | | | open, not built |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 |  | | | | open, not built |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 |  | | | | open, not built |
 
-The nominal VBIAS rows (`*_vbias`) repeat transfer, drift and range at 1.881 and 1.919 V.
+The VBIAS rows (`*_vbias`) repeat transfer, drift and range at 1.881 and 1.919 V and give the
+worse of the two. A range of ">= 600" means that OUT at code 63 stays above V7 even with the
+site off over the whole offset sweep, so the trim never clips on that side. Rows from
+`mux_on_resistance` on are the blocks' own budgets. The comparator offset and the DAC
+mismatch were run outside CI with ten samples (`doc/design_notes.rst`, section 2).
 The offset-sensor rows are the project's own. Their gain and nonlinearity are open, because
 the trim restores the pH-7 output of an offset sensor but not its ISFET operating point (see
 `doc/design_review.rst`, case S1).
@@ -73,13 +119,15 @@ The ports of the top cell `channel` are given in the following table.
 | SEL[1:0], D[5:0], CMP_CK | logic input | VDDD levels | shifted up inside each block |
 | CMP_Q | logic output | VDDD levels | high when OUTI is above TGT |
 
-VBIAS must be held at 1.90 V within 1 % both during the trim and in use, because VDSREF, VGP
-and the DAC reference all scale with it.
+VBIAS must lie within 1 % of 1.90 V, both during the trim and in use. VDSREF, VGP and the DAC
+reference all scale with it. A part trimmed at 1.90 V and read at 1.881 or 1.919 V moves by at
+most 0.054 pH at pH 7 (0.040 pH at ss_cold, 0.048 pH at ff_hot), as printed by `signoff sim
+signoff/channel.toml vbias --corner CORNER` on the schematic.
 
 ## 4 Trim sequence
 
 The trim runs at 27 C and 3.3 V with VREF at the pH-7 equivalent of the sensor bench
-(0.945 V) and site 0 selected. The tester applies VBIAS and TGT = V7 + 8 mV, where V7 =
+(0.945 V) and site 0 selected. The tester applies VBIAS and TGT = V7 + 12 mV (half an output LSB), where V7 =
 2.00 V, releases reset, holds TRIM_GO high for at least two periods of the 1 MHz clock and waits
 for DONE (about 200 us). The result is the largest code with OUTI below TGT. It is held on
 D[5:0], and CLIP is asserted when the search ended at code 0 or 63.
@@ -107,7 +155,20 @@ make test    # unit tests, logic testbench and synthesis, signoff run on each co
 ```
 
 `make demo` installs matplotlib into `build/venv`, runs the channel bench and prints the site
-table. The plot goes to `build/demo/channel_tt.png`. The committed copy
+table. The read-back uses the one-point trim at pH 7 and the slope between the pH 6.5 and
+7.5 sites. The following output is from `make demo` on this commit.
+
+```
+site    pH   time   OUT (V)  pH read   error
+   0   7.0   239u    1.9961    7.022  +0.022
+   1   6.5   269u    2.0829    6.521  +0.021
+   2   7.5   299u    1.9099    7.521  +0.021
+   3   4.0   329u    2.5288    3.944  -0.056
+   0   7.0   359u    1.9961    7.022  +0.022
+```
+
+The pH-4 site reads 0.056 pH low because the slope at pH 7 is used over the whole span, which
+a two-point calibration removes. The plot goes to `build/demo/channel_tt.png`. The committed copy
 `doc/channel_tt.png` was written by that command (generator `meas/demo.py`).
 
 ![Channel at tt](doc/channel_tt.png)
