@@ -103,7 +103,7 @@ OUTI is above about 0.35 V.
 The larger DAC current brought the channel to 0.492 mW at tt against
 0.5 mW. The pedestal mirror, which had two input devices for seven outputs,
 now has one input device for eight outputs, so its input branch carries one
-eighth of the pedestal.
+eighth of the pedestal. The channel now takes 0.479 mW at tt (``power`` bench).
 
 3.6 Gain of trimmed offset sensors
 ----------------------------------

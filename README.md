@@ -44,31 +44,31 @@ The blocks are listed in the following table.
 
 ## 2 Results
 
-The figures below come from the run `signoff run signoff/channel.toml` of this commit, on
-the schematic netlists with estimated wire loads and the kit's junction areas. No block is
+The figures below come from `signoff run signoff/channel.toml` as run by `.ci/run` on a clean
+clone of this commit's circuits and benches, on the schematic netlists with estimated wire loads and the kit's junction areas. No block is
 drawn yet, so no figure comes from an extracted layout, and the model is not built. Each
 figure's row, limit and corner are in the following table. A row marked open stands in
 `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| gain | transfer.gain_vv | >= 2.7 | V/V | 3.34 | 3.08 | 3.68 | met |
+| gain | transfer.gain_vv | >= 2.7 | V/V | 3.34 | 2.98 | 3.68 | met |
 | sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 176.8 |  |  | met |
-| nonlinearity | transfer.inl_pct | <= 1 | % of span | 0.531 | 1.33 | 2.76 | open |
-| drift | drift.drift_ph | <= 0.5 | pH | 0.236 | 0.279 | 0.191 | met |
-| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.236 | 0.279 | 0.191 | stretch, missed |
-| settling | settle.err_ph | <= 0.02 | pH | 4.5e-04 | 0.0013 | 1.3e-04 | met |
+| nonlinearity | transfer.inl_pct | <= 1 | % of span | 0.531 | 2.13 | 2.76 | open |
+| drift | drift.drift_ph | <= 0.5 | pH | 0.236 | 0.31 | 0.191 | met |
+| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.236 | 0.31 | 0.191 | missed, stretch |
+| settling | settle.err_ph | <= 0.02 | pH | 4.5e-04 | 6.3e-04 | 1.3e-04 | met |
 | power | power.power_mw | <= 0.5 | mW | 0.479 |  |  | met |
 | function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.022 |  |  | met |
-| function | channel.trim_err_ph | <= 0.2 | pH | 0.022 | 0.079 | 0.02 | met |
+| function | channel.trim_err_ph | <= 0.2 | pH | 0.022 | 0.068 | 0.02 | met |
 | stability | loop.pm_deg | >= 45 | deg | 83.4 | 84.02 | 81.91 | met |
-| stability_gain_margin | loop.gm_db | >= 10 | dB | 25.75 | 25.86 | 23.86 | met |
+| stability_gain_margin | loop.gm_db | >= 10 | dB | 25.75 | 25.81 | 23.86 | met |
 | gain_offset_low | transfer.gain_m150_vv | >= 2.7 | V/V | 7.37 | 8.09 | 6.28 | met |
 | gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.79 | 1.42 | 2.22 | open |
 | nonlinearity_offset_low | transfer.inl_m150_pct | <= 1 | % of span | 26.02 | 30.52 | 18.94 | open |
 | nonlinearity_offset_high | transfer.inl_p150_pct | <= 1 | % of span | 12.81 | 16.95 | 8.9 | open |
-| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.303 | 0.466 | 0.145 | met |
-| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.383 | 0.467 | 0.308 | met |
+| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.303 | 0.481 | 0.145 | met |
+| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.383 | 0.481 | 0.308 | met |
 | trim_range_low | range.range_lo_mv | <= -180 | mV | -236.3 | -207.9 | -280.4 | met |
 | trim_range_high | range.range_hi_mv | >= 180 | mV | 402.7 | 294.3 | >= 600 | met |
 | gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.31 | 2.99 | 3.64 | met |
@@ -82,17 +82,17 @@ figure's row, limit and corner are in the following table. A row marked open sta
 | dac_dnl | dac.dnl_lsb | <= 0.25 | LSB | 2.0e-08 | 1.2e-05 | 2.2e-08 | met |
 | comp_decision | comp.decision_ns | <= 200 | ns | 19.99 | 21.81 | 20.02 | met |
 | comp_idle | comp.idle_na | <= 10 | nA | 0.342 | 0.307 | 0.872 | met |
-| comp_kickback | comp.kickback_us | <= 2 | us | 0.810 | 0.968 | 0.669 | met |
+| comp_kickback | comp.kickback_us | <= 2 | us | 0.81 | 0.968 | 0.669 | met |
 | pad_leakage | esd.leak_hot_na | <= 1 | nA | 0.173 | 0.088 | 0.494 | met |
 | shifter_delay | shifter.delay_rise_ns | <= 50 | ns | 1.73 | 2.43 | 1.14 | met |
 | shifter_delay_fall | shifter.delay_fall_ns | <= 50 | ns | 8.41 | 9.79 | 7.6 | met |
-| trim_error | trim_model.err_ph | <= 0.2 |  | | | | open, not built |
-| model_agreement | model.gain_err_pct | <= 3 |  | | | | open, not built |
-| logic_bench | logic.failures | <= 0 |  | | | | open, not built |
-| logic_reset | reset.unknowns | <= 0 |  | | | | open, not built |
-| flow_violations | flow.violations | <= 0 |  | | | | open, not built |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 |  | | | | open, not built |
-| flow_hold_slack | flow.hold_slack_ns | >= 0 |  | | | | open, not built |
+| trim_error | trim_model.err_ph | <= 0.2 |  |  |  |  | open, not built |
+| model_agreement | model.gain_err_pct | <= 3 |  |  |  |  | open, not built |
+| logic_bench | logic.failures | <= 0 |  |  |  |  | open, not built |
+| logic_reset | reset.unknowns | <= 0 |  |  |  |  | open, not built |
+| flow_violations | flow.violations | <= 0 |  |  |  |  | open, not built |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 |  |  |  |  | open, not built |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 |  |  |  |  | open, not built |
 
 The VBIAS rows (`*_vbias`) repeat transfer, drift and range at 1.881 and 1.919 V and give the
 worse of the two. A range of ">= 600" means that OUT at code 63 stays above V7 even with the
@@ -174,7 +174,7 @@ a two-point calibration removes. The plot goes to `build/demo/channel_tt.png`. T
 ![Channel at tt](doc/channel_tt.png)
 
 `.ci/run` calls `make test` with an empty HOME after checking the tools. Its wall time on
-this machine (8 threads) was CI_WALL_TIME.
+this machine (8 threads) was 607 s, on a clean clone.
 
 ## 6 Open items
 
