@@ -174,7 +174,7 @@ a two-point calibration removes. The plot goes to `build/demo/channel_tt.png`. T
 ![Channel at tt](doc/channel_tt.png)
 
 `.ci/run` calls `make test` with an empty HOME after checking the tools. Its wall time on
-this machine (8 threads) was 607 s, on a clean clone.
+this machine (8 threads) was 581 s, on a clean clone.
 
 ## 6 Open items
 
