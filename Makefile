@@ -12,8 +12,9 @@ DEMO_DIR := build/demo
 VENV     := build/venv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
+READOUT_GDS := build/layout/readout.gds
 
-.PHONY: all rtl test test-meas test-rtl synth-rtl signoff demo
+.PHONY: all rtl test test-meas test-rtl synth-rtl signoff demo layout kit-rules
 
 all: rtl
 
@@ -38,6 +39,13 @@ synth-rtl: rtl/trim_ctrl.sv | $(RTL_DIR)
 
 $(RTL_DIR) $(DEMO_DIR):
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# kit rules on the drawn readout
+# ------------------------------------------------------------------------------
+kit-rules: layout
+	@test -f $(READOUT_GDS) || { echo "kit-rules: $(READOUT_GDS) is missing" >&2; exit 1; }
+	$(PYTHON) layout/kit_rules.py $(READOUT_GDS) readout
 
 # ------------------------------------------------------------------------------
 # tests
