@@ -303,8 +303,9 @@ def measure(path, top_name=None):
               f"lu_b_max_distance_um = {value(lub['worst'])}",
               f"lu_b_violations = {lub['count']}"]
     for distance, where in lub["violations"]:
-        notes.append(f"violation LU.b at {point_um(layout, where)} um: N+ "
-                     f"{value(distance)} um from the nearest substrate tie, "
+        reach = ("no substrate tie in the cell" if math.isinf(distance)
+                 else f"{value(distance)} um from the nearest substrate tie")
+        notes.append(f"violation LU.b at {point_um(layout, where)} um: N+ {reach}, "
                      f"limit {LU_B_REACH:g} um")
     if lub["count"] > len(lub["violations"]):
         notes.append(f"violation LU.b: {lub['count'] - len(lub['violations'])} more not listed")
@@ -336,7 +337,7 @@ def main(argv=None):
 
     try:
         lines, notes, total = measure(args.gds, args.top)
-    except CannotRun as error:
+    except (CannotRun, RuntimeError) as error:
         print(f"kit_rules: error: {error}", file=sys.stderr)
         return 2
 

@@ -187,6 +187,7 @@ class Latchup(Case):
         self.assertEqual(code, 1)
         self.assertEqual(figures["lu_b_max_distance_um"], "inf")
         self.assertEqual(len(violations), 1)
+        self.assertIn("no substrate tie", violations[0])
 
 
 # ------------------------------------------------------------------------------
