@@ -13,7 +13,11 @@ VENV     := build/venv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all rtl test test-meas test-rtl synth-rtl signoff demo
+CROSSING_DIR     := build/crossings
+CROSSING_BENCHES := shifter mux dac comp esd span
+CROSSING_CORNERS := tt,ss_cold,ff_hot_low,ss_hot,ff_cold_high,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
+
+.PHONY: all rtl test test-meas test-rtl synth-rtl signoff demo crossings
 
 all: rtl
 
@@ -67,3 +71,16 @@ $(VENV)/bin/python:
 demo: rtl $(VENV)/bin/python | $(DEMO_DIR)
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 	$(VENV)/bin/python -m meas.demo $(CHANNEL_RUN) $(DEMO_DIR)/channel_tt.png
+
+# ------------------------------------------------------------------------------
+# crossings, outside CI
+# ------------------------------------------------------------------------------
+# The table is printed even where a row is missed, and the target then fails
+# with the simulation's status.
+crossings:
+	@status=0; \
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j 2 --out $(CROSSING_DIR) || status=$$?; \
+	echo "== crossings: row figures by corner"; \
+	$(PYTHON) -m meas.crossings $(CROSSING_DIR)/spec/values.csv $(CROSSING_CORNERS) || status=1; \
+	exit $$status

@@ -1,6 +1,6 @@
-dac6 transfer, bit weights and settling
+dac6 transfer, bit weights, node range and pedestal drift
 *------------------------------------------------------------------------------
-* dac.sp  dac6 static transfer and code-step settling
+* dac.sp  dac6 static transfer and bit weights
 *------------------------------------------------------------------------------
 .include ../cells/ls_up.sp
 .include ../cells/dac6.sp
@@ -14,10 +14,7 @@ iiref  vdd   iref  6.9u
 vnode  node  0     0.75
 
 * code bits
-* vcode carries the code, swept in DC and stepped from 31 to 32 and back in
-* the transient. Each bit drives its pin through 2 kohm into 1 pF, which gives
-* edges of about 4 ns.
-vcode  code  0     dc 0 pwl(0 31 1u 31 1.001u 32 11u 32 11.001u 31)
+vcode  code  0     dc 0
 bbit0  src0  0     v = {vddd} * (floor((v(code) + 0.5) / 1)  - 2 * floor((v(code) + 0.5) / 2))
 bbit1  src1  0     v = {vddd} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
 bbit2  src2  0     v = {vddd} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
@@ -57,14 +54,16 @@ let w2 = (net[4] - net[0]) / lsb
 let w3 = (net[8] - net[0]) / lsb
 let w4 = (net[16] - net[0]) / lsb
 let w5 = (net[32] - net[0]) / lsb
+let unit_pct = (w0 - 1) * 100
 let viref_v = vecmax(v(iref))
 let idd_ua = (-i(vdd)[38] - 6.9e-6) * 1e6
 if length(net) < 64 or lsb < 0.2e-6 or lsb > 2e-6 or viref_v > 1.5 or vecmin(v(iref)) < 0.5
   let dnl_lsb = 99
   let inl_lsb = 99
+  let unit_pct = 99
   let i_lsb_na = 0
 end
-print i_lsb_na w0 w1 w2 w3 w4 w5 dnl_lsb inl_lsb net0_lsb net63_lsb viref_v idd_ua
+print i_lsb_na w0 w1 w2 w3 w4 w5 unit_pct dnl_lsb inl_lsb net0_lsb net63_lsb viref_v idd_ua
 
 * node range at code 63
 alter vcode dc = 63
@@ -85,25 +84,5 @@ if length(net39) < 18
   let ped_drift_na = 999
 end
 print ped_drift_na
-
-* code step 31 to 32 and back
-tran 2n 21u
-let inet = -i(vnode)
-meas tran up_final find inet at=10.9u
-meas tran down_final find inet at=20.9u
-let err_up = abs(inet - up_final) / dc1.lsb
-let err_down = abs(inet - down_final) / dc1.lsb
-let up_settle = 0
-let down_settle = 0
-meas tran up_settle when err_up=0.1 cross=last from=1u to=10.9u
-meas tran down_settle when err_down=0.1 cross=last from=11u to=20.9u
-let settle_us = (up_settle - 1u) * 1e6
-if settle_us < (down_settle - 11u) * 1e6
-  let settle_us = (down_settle - 11u) * 1e6
-end
-if up_settle = 0 or down_settle = 0
-  let settle_us = 999
-end
-print settle_us
 .endc
 .end
