@@ -27,7 +27,6 @@ let lo                = 0
 let hi                = 0
 let mid               = 0
 let step              = 0
-let trip              = 0
 let tgt_now           = 0
 let kick              = 0
 let outp              = 0
