@@ -6,7 +6,7 @@ channel: whole channel trims itself from a supply ramp, then reads its sites
 .include isfet.sp
 .include trim_logic.sp
 
-.param vbias_v=1.9 vref_v=0.945 tgt_v=2.012 v7=2.0
+.param vbias_v=2.0 vref_v=0.945 v7=2.0 halflsb=0.009
 
 * supplies ramp together
 vdd    vdd   0     pwl(0 0 10u {vdd})
@@ -33,7 +33,7 @@ vrst   rsts  0     pwl(0 0 15u 0 15.005u {vddd})
 rrst   rsts  rst_n 1k
 vgo    gos   0     pwl(0 0 20u 0 20.005u {vddd} 23u {vddd} 23.005u 0)
 rgo    gos   trim_go 1k
-vtgt   tgts  0     pwl(0 0 10u {tgt_v})
+vtgt   tgts  0     pwl(0 0 10u {v7 + halflsb})
 rtgt   tgts  tgt   10k
 ctgt   tgt   0     5p
 vsel0  sel0s 0     pwl(0 0 240u 0 240.005u {vddd} 270u {vddd} 270.005u 0 300u 0 300.005u {vddd} 330u {vddd} 330.005u 0)
@@ -69,14 +69,17 @@ foreach moment 239u 359u
   let proberef = 1e30
   let probeouti = 1e30
   let probevdd = 1e30
+  let probevk = 1e30
   meas tran probenode find v(xch.node) at=$moment
   meas tran proberef find v(xch.xread.vdsref) at=$moment
   meas tran probeouti find v(xch.outi) at=$moment
   meas tran probevdd find v(vdd) at=$moment
+  meas tran probevk find v(xch.xread.xcore.vk) at=$moment
   echo "node_$moment $&probenode" >> channel.dat
   echo "vdsref_$moment $&proberef" >> channel.dat
   echo "outi_$moment $&probeouti" >> channel.dat
   echo "vdd_$moment $&probevdd" >> channel.dat
+  echo "vk_$moment $&probevk" >> channel.dat
 end
 .endc
 .end

@@ -11,6 +11,7 @@ let outnow = 0
 let nodenow = 0
 let refnow = 0
 let outinow = 0
+let vknow = 0
 let offsetindex = 0
 let offsetnow = 0
 compose offsetvalues values 0 1 2

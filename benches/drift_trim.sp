@@ -17,7 +17,7 @@ option temp=27
 if offsetindex = 0
   set gridfile = drift_grid.dat
   dc vph0 4 10 6
-  wrdata drift_sens.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
+  wrdata drift_sens.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
   echo "code $&trimcode" > drift.dat
 else
   if offsetindex = 1
@@ -29,7 +29,7 @@ else
   end
 end
 
-echo "vdd temp out node vdsref outi" > $gridfile
+echo "vdd temp out node vdsref outi vk" > $gridfile
 foreach supply 3.0 3.3 3.6
   foreach celsius 0 27 85
     alterparam vdd = $supply
@@ -40,7 +40,8 @@ foreach supply 3.0 3.3 3.6
     let nodenow = v(xch.node)
     let refnow = v(xch.xread.vdsref)
     let outinow = v(xch.outi)
-    echo "$supply $celsius $&outnow $&nodenow $&refnow $&outinow" >> $gridfile
+    let vknow = v(xch.xread.xcore.vk)
+    echo "$supply $celsius $&outnow $&nodenow $&refnow $&outinow $&vknow" >> $gridfile
   end
 end
 let offsetindex = offsetindex + 1

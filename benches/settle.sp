@@ -17,6 +17,7 @@ let outnow = 0
 let nodenow = 0
 let refnow = 0
 let outinow = 0
+let vknow = 0
 let vddnow = 0
 .endc
 
@@ -32,11 +33,13 @@ foreach site 1 2
   let nodenow = v(xch.node)
   let refnow = v(xch.xread.vdsref)
   let outinow = v(xch.outi)
+  let vknow = v(xch.xread.xcore.vk)
   let vddnow = v(vdd)
   echo "out_$site $&outnow" >> settle.dat
   echo "node_$site $&nodenow" >> settle.dat
   echo "vdsref_$site $&refnow" >> settle.dat
   echo "outi_$site $&outinow" >> settle.dat
+  echo "vk_$site $&vknow" >> settle.dat
 end
 echo "vdd $&vddnow" >> settle.dat
 

@@ -19,8 +19,8 @@ compose gates  values 0 0 0
 .include trim.sp
 
 * regulation at every point
-* M2 must carry at least 1 uA (5 % of the site current), or else the keeper
-* holds NODE and OUT no longer follows the site.
+* OUTI must stay above VK, or else the keeper can hold NODE with M2 off and
+* OUT no longer follows the site.
 .control
 while point < 3
   let phnow = levels[point]
@@ -29,8 +29,7 @@ while point < 3
   let outs[point] = v(out)
   let gates[point] = v(xs0.gs)
   let error = abs(v(xch.node) - v(xch.xread.vdsref))
-  let im2 = @n.xch.xread.xcore.xm2.nsg13_hv_pmos[ids]
-  if error > 0.01 or v(xch.outi) < 0.1 or v(xch.outi) > v(vdd) - 0.1 or im2 < 1u
+  if error > 0.01 or v(xch.outi) < 0.1 or v(xch.outi) > v(vdd) - 0.1 or v(xch.outi) < v(xch.xread.xcore.vk)
     let lost = 1
     echo "note: the loop does not regulate at pH $&phnow"
   end

@@ -13,13 +13,8 @@ set wr_vecnames
 .include trim.sp
 .control
 dc vph0 4 10 0.25
-wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
-op
+wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
 echo "code $&trimcode" > transfer_nom.dat
-let isite = @n.xs0.xsite.nsg13_hv_nmos[ids]
-let im2 = @n.xch.xread.xcore.xm2.nsg13_hv_pmos[ids]
-echo "isite $&isite" >> transfer_nom.dat
-echo "im2 $&im2" >> transfer_nom.dat
 alterparam voff = -0.15
 reset
 .endc
@@ -28,7 +23,7 @@ reset
 .include trim.sp
 .control
 dc vph0 4 10 0.25
-wrdata transfer_m150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
+wrdata transfer_m150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
 echo "code $&trimcode" > transfer_m150.dat
 alterparam voff = 0.15
 reset
@@ -38,7 +33,21 @@ reset
 .include trim.sp
 .control
 dc vph0 4 10 0.25
-wrdata transfer_p150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
+wrdata transfer_p150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
 echo "code $&trimcode" > transfer_p150.dat
+
+* output step of one code at the trimmed point
+op
+let outcode = v(out)
+echo "out_code $&outcode" >> transfer_p150.dat
+let othercode = trimcode - 1
+if trimcode = 0
+  let othercode = 1
+end
+alterparam code = $&othercode
+reset
+op
+let outother = v(out)
+echo "out_other $&outother" >> transfer_p150.dat
 .endc
 .end

@@ -2,11 +2,10 @@
 * trim.sp  Bench trim search on OUT at pH 7
 *------------------------------------------------------------------------------
 * The deck selects a pH-7 site before this block. The rule is that of the
-* trim logic, the largest code with OUT below the target, which is V7 plus
-* half an output LSB (0.86 uA over the 36 uS of M2 is 24 mV).
+* trim logic, the largest code with OUT below TGT, which the tester sets to
+* V7 plus half an output LSB.
 
 .control
-let trimtarget = 2.012
 let trimcode = 0
 let trimbit = 32
 while trimbit >= 1
@@ -14,7 +13,7 @@ while trimbit >= 1
   alterparam code = $&trimtrial
   reset
   op
-  if v(out) < trimtarget
+  if v(out) < v(tgts)
     let trimcode = trimtrial
   end
   let trimbit = floor(trimbit / 2)

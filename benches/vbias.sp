@@ -1,6 +1,6 @@
 vbias: pH-7 output move when VBIAS in use differs from its trim value
 *------------------------------------------------------------------------------
-* vbias.sp  Trim at 1.90 V, read at 1.881 and 1.919 V
+* vbias.sp  Trim at 2.00 V, read at 1.98 and 2.02 V
 *------------------------------------------------------------------------------
 .include rig.sp
 
@@ -15,7 +15,7 @@ let base = 0
 .control
 dc vph0 4 10 6
 let slope = (v(out)[0] - v(out)[1]) / 6
-dc vbs 1.881 1.919 0.019
+dc vbs 1.98 2.02 0.02
 let base = v(out)[1]
 if slope > 0
   let vbias_move_ph = vecmax(abs(v(out) - base)) / slope

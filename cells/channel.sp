@@ -12,7 +12,7 @@
 
 * blocks
 xmux   s0 s1 s2 s3 node sel0 sel1 vdd vddd vss mux4
-xread  node outi iref vbias vdd vss readout
+xread  node node outi iref vbias vdd vss readout
 xdac   node d0 d1 d2 d3 d4 d5 iref vdd vddd vss dac6
 xcomp  outi tgt cmp_ck cmp_q vdd vddd vss comp
 xesd   outi out vdd vss esd_out

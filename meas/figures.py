@@ -102,14 +102,42 @@ def measured(values, *keys):
     return found
 
 
+def read_margins(path):
+    """Rows of 'ph device vds vdss' under that header, the device a name."""
+    lines = _split_lines(path)
+    if not lines or lines[0] != ["ph", "device", "vds", "vdss"]:
+        raise BadData(f"{path}: the header is not ph device vds vdss")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != 4:
+            raise BadData(f"{path}:{number}: {len(fields)} fields, expected 4")
+        rows.append((_number(fields[0], path, number), fields[1],
+                     _number(fields[2], path, number), _number(fields[3], path, number)))
+    if not rows:
+        raise BadData(f"{path}: no data rows")
+    return rows
+
+
+def worst_margin(rows):
+    """Smallest Vds - Vdsat of the rows, with the pH and device where it occurs."""
+    if not rows:
+        raise BadData("no saturation rows")
+    ph, device, vds, vdss = min(rows, key=lambda row: row[2] - row[3])
+    return vds - vdss, ph, device
+
+
 # ---- Loop state ---------------------------------------------------------------
 
-def regulated(node, vdsref, outi, vdd):
-    """True at each point where NODE is within 10 mV of VDSREF and OUTI is off both rails."""
-    if not (len(node) == len(vdsref) == len(outi)) or not node:
+def regulated(node, vdsref, outi, vdd, vk):
+    """True at each point where NODE is within 10 mV of VDSREF, OUTI is off both rails and above VK.
+
+    Below VK the keeper can carry NODE's current with M2 off, which holds NODE
+    at VDSREF without a reading, so such a point does not count as regulated.
+    """
+    if not (len(node) == len(vdsref) == len(outi) == len(vk)) or not node:
         raise BadData("regulation data of unequal or zero length")
-    return [abs(n - r) <= REGULATION_V and RAIL_MARGIN_V < o < vdd - RAIL_MARGIN_V
-            for n, r, o in zip(node, vdsref, outi)]
+    return [abs(n - r) <= REGULATION_V and RAIL_MARGIN_V < o < vdd - RAIL_MARGIN_V and o > k
+            for n, r, o, k in zip(node, vdsref, outi, vk)]
 
 
 # ---- Transfer -----------------------------------------------------------------

@@ -22,13 +22,14 @@ def note(text):
 
 # ---- transfer -----------------------------------------------------------------
 
-SWEEP = ["v-sweep", "v(out)", "v(xs0.gs)", "v(xch.node)", "v(xch.xread.vdsref)", "v(xch.outi)", "v(vdd)"]
+SWEEP = ["v-sweep", "v(out)", "v(xs0.gs)", "v(xch.node)", "v(xch.xread.vdsref)", "v(xch.outi)", "v(vdd)",
+         "v(xch.xread.xcore.vk)"]
 
 
 def sweep(folder, name):
     table = figures.read_table(os.path.join(folder, f"{name}.txt"), SWEEP)
     flags = figures.regulated(table["v(xch.node)"], table["v(xch.xread.vdsref)"], table["v(xch.outi)"],
-                              min(table["v(vdd)"]))
+                              min(table["v(vdd)"]), table["v(xch.xread.xcore.vk)"])
     return table, flags
 
 
@@ -37,7 +38,6 @@ def transfer(folder):
     ph, out, gate = table["v-sweep"], table["v(out)"], table["v(xs0.gs)"]
     nominal = figures.read_values(os.path.join(folder, "transfer_nom.dat"))
     show("code", nominal["code"])
-    show("c_pct", 100.0 * (nominal["isite"] - nominal["im2"]) / nominal["isite"])
     if all(flags):
         show("gain_vv", figures.gain(ph, out, gate))
         show("sens_mv_ph", figures.sensitivity_mv_ph(ph, out))
@@ -52,7 +52,10 @@ def transfer(folder):
     for label in ("m150", "p150"):
         table, flags = sweep(folder, f"transfer_{label}")
         ph, out, gate = table["v-sweep"], table["v(out)"], table["v(xs0.gs)"]
-        show(f"code_{label}", figures.read_values(os.path.join(folder, f"transfer_{label}.dat"))["code"])
+        values = figures.read_values(os.path.join(folder, f"transfer_{label}.dat"))
+        show(f"code_{label}", values["code"])
+        if label == "p150":
+            half_lsb(ph, out, flags, values)
         span = figures.regulated_range(ph, flags)
         if span is None:
             note(f"the {label} sensor does not regulate at pH 7")
@@ -70,9 +73,63 @@ def transfer(folder):
             show(f"inl_{label}_pct", FAIL["inl"])
 
 
+# ---- operating ----------------------------------------------------------------
+
+OPERATING_SWEEP = ["v-sweep", "v(out)", "v(xs0.gs)", "v(node)", "v(vdsref)", "v(outi)", "v(vdd)", "v(xcore.vk)"]
+MARGIN_DEVICES = 24
+
+
+def operating(folder):
+    values = figures.read_values(os.path.join(folder, "operating.dat"))
+    isite, irep, icopy, im2, node, vdsref, outi, vk, vdd = figures.measured(
+        values, "isite", "irep", "icopy", "im2", "node", "vdsref", "outi", "vk", "vdd")
+    show("code", values["code"])
+    rows = figures.read_margins(os.path.join(folder, "operating_margins.dat"))
+    acidities = sorted({row[0] for row in rows})
+    if acidities != [4.0, 7.0, 10.0] or len(rows) != 3 * MARGIN_DEVICES:
+        raise BadData(f"operating_margins.dat holds {len(rows)} rows at pH {acidities}")
+    table = figures.read_table(os.path.join(folder, "operating_sweep.txt"), OPERATING_SWEEP)
+    flags = figures.regulated(table["v(node)"], table["v(vdsref)"], table["v(outi)"], min(table["v(vdd)"]),
+                              table["v(xcore.vk)"])
+    if not figures.regulated([node], [vdsref], [outi], vdd, [vk])[0] or not all(flags) or min(isite, im2) <= 0:
+        note("the loop does not regulate at the trimmed point or over pH 4 to 10")
+        for name, value in (("c_pct", FAIL["inl"]), ("margin_mv", -FAIL["inl"]), ("gain_vv", FAIL["gain"]),
+                            ("inl_pct", FAIL["inl"])):
+            show(name, value)
+        return
+    show("site_replica", isite / irep)
+    show("replica_copy", irep / icopy)
+    show("copy_m2", icopy / im2)
+    show("c_pct", 100.0 * (isite - im2) / isite)
+    margin, ph, device = figures.worst_margin(rows)
+    note(f"smallest saturation margin at pH {ph:g} in {device}")
+    show("margin_mv", margin * 1e3)
+    ph_axis, out, gate = table["v-sweep"], table["v(out)"], table["v(xs0.gs)"]
+    show("gain_vv", figures.gain(ph_axis, out, gate))
+    show("inl_pct", figures.nonlinearity_pct(gate, out))
+
+
+def half_lsb(ph, out, flags, values):
+    """Half an output LSB of the trimmed +150 mV site in pH, at its own slope from pH 6.5 to 7.5."""
+    out_code, out_other = figures.measured(values, "out_code", "out_other")
+    steps = dict(zip(ph, flags))
+    if not (steps.get(6.5) and steps.get(7.5)):
+        note("the p150 sensor does not regulate at pH 6.5 or 7.5")
+        show("half_lsb_p150_ph", FAIL["ph"])
+        return
+    high, low = figures.endpoints(ph, out, 6.5, 7.5)
+    if high <= low:
+        note("OUT of the p150 sensor does not fall from pH 6.5 to 7.5")
+        show("half_lsb_p150_ph", FAIL["ph"])
+        return
+    show("lsb_p150_mv", abs(out_code - out_other) * 1e3)
+    show("slope_p150_mv_ph", (high - low) * 1e3)
+    show("half_lsb_p150_ph", 0.5 * abs(out_code - out_other) / (high - low))
+
+
 # ---- drift --------------------------------------------------------------------
 
-GRID_FIELDS = ["vdd", "temp", "out", "node", "vdsref", "outi"]
+GRID_FIELDS = ["vdd", "temp", "out", "node", "vdsref", "outi", "vk"]
 
 
 def grid_drift(folder, name, sensitivity):
@@ -81,7 +138,8 @@ def grid_drift(folder, name, sensitivity):
     grid = sorted((row["vdd"], row["temp"]) for row in rows)
     if grid != sorted((supply, celsius) for supply in (3.0, 3.3, 3.6) for celsius in (0, 27, 85)):
         raise BadData(f"{name} holds {grid}, not the 3 x 3 grid")
-    lost = [row for row in rows if not figures.regulated([row["node"]], [row["vdsref"]], [row["outi"]], row["vdd"])[0]]
+    lost = [row for row in rows
+            if not figures.regulated([row["node"]], [row["vdsref"]], [row["outi"]], row["vdd"], [row["vk"]])[0]]
     for row in lost:
         note(f"{name}: the loop does not regulate at {row['vdd']:g} V, {row['temp']:g} C")
     if lost:
@@ -125,7 +183,7 @@ def settle(folder):
     out4, out10, up, down = figures.measured(values, "out_1", "out_2", "after_up", "after_down")
     show("code", values["code"])
     flags = figures.regulated([values["node_1"], values["node_2"]], [values["vdsref_1"], values["vdsref_2"]],
-                              [values["outi_1"], values["outi_2"]], values["vdd"])
+                              [values["outi_1"], values["outi_2"]], values["vdd"], [values["vk_1"], values["vk_2"]])
     if not all(flags):
         note("the loop does not regulate at pH 4 or 10")
         show("err_ph", FAIL["ph"])
@@ -147,9 +205,10 @@ def power(folder):
     show("code", values["code"])
     worst = None
     for acidity in (4, 7, 10):
-        watts, node, vdsref, outi, vdd = figures.measured(
-            values, f"power_{acidity}", f"node_{acidity}", f"vdsref_{acidity}", f"outi_{acidity}", f"vdd_{acidity}")
-        if not figures.regulated([node], [vdsref], [outi], vdd)[0]:
+        watts, node, vdsref, outi, vdd, vk = figures.measured(
+            values, f"power_{acidity}", f"node_{acidity}", f"vdsref_{acidity}", f"outi_{acidity}", f"vdd_{acidity}",
+            f"vk_{acidity}")
+        if not figures.regulated([node], [vdsref], [outi], vdd, [vk])[0]:
             note(f"the loop does not regulate at pH {acidity}")
             show("power_mw", FAIL["ph"])
             return
@@ -160,7 +219,7 @@ def power(folder):
 
 # ---- loop ---------------------------------------------------------------------
 
-LOOP_FIELDS = ["ph", "code", "node", "vdsref", "outi", "vdd", "lowdb", "fc", "phase", "f180", "gain180", "lastdb"]
+LOOP_FIELDS = ["ph", "code", "node", "vdsref", "outi", "vdd", "vk", "lowdb", "fc", "phase", "f180", "gain180", "lastdb"]
 
 
 def loop(folder):
@@ -171,7 +230,7 @@ def loop(folder):
     margins, gains = [], []
     for row in rows:
         label = f"pH {row['ph']:g} code {row['code']:g}"
-        if not figures.regulated([row["node"]], [row["vdsref"]], [row["outi"]], row["vdd"])[0]:
+        if not figures.regulated([row["node"]], [row["vdsref"]], [row["outi"]], row["vdd"], [row["vk"]])[0]:
             note(f"the loop does not regulate at {label}")
             margins.append(0.0)
             gains.append(0.0)
@@ -200,7 +259,7 @@ def channel(folder):
     keys = ["v7", "vddd", "done", "clip"] + [f"d{bit}" for bit in range(6)]
     keys += [f"out_{moment}u" for moment in (239, 269, 299, 329, 359)]
     for moment in (239, 359):
-        keys += [f"{name}_{moment}u" for name in ("node", "vdsref", "outi", "vdd")]
+        keys += [f"{name}_{moment}u" for name in ("node", "vdsref", "outi", "vdd", "vk")]
     found = dict(zip(keys, figures.measured(values, *keys)))
     half = found["vddd"] / 2
     code = sum(1 << bit for bit in range(6) if found[f"d{bit}"] > half)
@@ -212,7 +271,7 @@ def channel(folder):
         return
     for moment in (239, 359):
         if not figures.regulated([found[f"node_{moment}u"]], [found[f"vdsref_{moment}u"]],
-                                 [found[f"outi_{moment}u"]], found[f"vdd_{moment}u"])[0]:
+                                 [found[f"outi_{moment}u"]], found[f"vdd_{moment}u"], [found[f"vk_{moment}u"]])[0]:
             note(f"the loop does not regulate at {moment} us")
             show("trim_err_ph", FAIL["ph"])
             return
@@ -226,7 +285,7 @@ def channel(folder):
     show("trim_err_ph", figures.worst_error_ph([found["out_239u"], found["out_359u"]], found["v7"], slope))
 
 
-BENCHES = {"transfer": transfer, "drift": drift, "settle": settle, "power": power, "loop": loop, "channel": channel}
+BENCHES = {"operating": operating, "transfer": transfer, "drift": drift, "settle": settle, "power": power, "loop": loop, "channel": channel}
 
 
 def main(argv):

@@ -61,14 +61,23 @@ class Transfer(unittest.TestCase):
 class Regulation(unittest.TestCase):
 
     def test_node_within_ten_millivolts(self):
-        self.assertEqual(figures.regulated([0.759, 0.761, 0.739], [0.75] * 3, [2.0] * 3, 3.3), [True, False, False])
+        self.assertEqual(figures.regulated([0.759, 0.761, 0.739], [0.75] * 3, [2.0] * 3, 3.3, [1.1] * 3),
+                         [True, False, False])
 
     def test_outi_at_a_rail(self):
-        self.assertEqual(figures.regulated([0.75] * 3, [0.75] * 3, [0.05, 2.0, 3.25], 3.3), [False, True, False])
+        self.assertEqual(figures.regulated([0.75] * 3, [0.75] * 3, [0.05, 2.0, 3.25], 3.3, [0.0] * 3),
+                         [False, True, False])
+
+    def test_keeper_holding_node(self):
+        # trimmed -150 mV sensor at pH 10: NODE held by the keeper, OUTI at 0.3 V below VK
+        self.assertEqual(figures.regulated([0.75] * 3, [0.75] * 3, [0.3, 1.09, 1.2], 3.3, [1.1] * 3),
+                         [False, False, True])
 
     def test_unequal_lengths_fail(self):
         with self.assertRaises(BadData):
-            figures.regulated([0.75], [0.75, 0.75], [2.0], 3.3)
+            figures.regulated([0.75], [0.75, 0.75], [2.0], 3.3, [1.1])
+        with self.assertRaises(BadData):
+            figures.regulated([0.75], [0.75], [2.0], 3.3, [])
 
     def test_regulated_range_around_ph7(self):
         flags = [ph <= 9.0 for ph in PH]

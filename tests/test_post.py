@@ -68,10 +68,19 @@ class Transfer(Case):
         self.assertAlmostEqual(found["gain_vv"], 3.0, places=4)
         self.assertAlmostEqual(found["sens_mv_ph"], 159.0, places=2)
         self.assertAlmostEqual(found["inl_pct"], 0.5, places=3)
-        self.assertAlmostEqual(found["c_pct"], 15.0, places=3)
         self.assertEqual((found["phlow_m150"], found["phhigh_m150"]), (4.0, 9.0))
         self.assertEqual(found["gain_m150_vv"], 0.0)
         self.assertAlmostEqual(found["gain_p150_vv"], 2.0, places=4)
+        self.assertAlmostEqual(found["half_lsb_p150_ph"], 0.010 / 0.106, places=4)
+
+    def test_half_lsb_either_step(self):
+        copy = self.copy("transfer")
+        copy.edit("transfer_p150.dat", "out_other 1.984", "out_other 2.024")
+        status, found = run("transfer", copy.folder)
+        self.assertAlmostEqual(found["half_lsb_p150_ph"], 0.010 / 0.106, places=4)
+        copy = self.copy("transfer")
+        copy.edit("transfer_p150.dat", "out_other 1.984\n", "")
+        self.assertFails("transfer", copy.folder)
 
     def test_a_lost_point_prints_failing_values(self):
         copy = self.copy("transfer")
@@ -85,7 +94,7 @@ class Transfer(Case):
         copy.edit("transfer_nom.txt", "v(xch.node)", "v(node)")
         self.assertFails("transfer", copy.folder)
         copy = self.copy("transfer")
-        copy.edit("transfer_nom.dat", "im2 1.7e-05", "im2 1.7e-O5")
+        copy.edit("transfer_nom.dat", "code 39", "code 3g")
         self.assertFails("transfer", copy.folder)
         copy = self.copy("transfer")
         copy.remove("transfer_p150.txt")
@@ -174,7 +183,7 @@ class Loop(Case):
 
     def test_worst_in_the_other_order(self):
         copy = self.copy("loop")
-        copy.edit("loop_states.dat", "4 39 0.75 0.75 2.5 3.3 80 1.3e5 -100 5e6 -20", "4 39 0.75 0.75 2.5 3.3 80 1.3e5 -140 5e6 -8")
+        copy.edit("loop_states.dat", "4 39 0.75 0.75 2.5 3.3 1.1 80 1.3e5 -100 5e6 -20", "4 39 0.75 0.75 2.5 3.3 1.1 80 1.3e5 -140 5e6 -8")
         status, found = run("loop", copy.folder)
         self.assertAlmostEqual(found["pm_deg"], 40.0, places=6)
         self.assertAlmostEqual(found["gm_db"], 8.0, places=6)
@@ -185,13 +194,62 @@ class Loop(Case):
         status, found = run("loop", copy.folder)
         self.assertEqual((found["pm_deg"], found["gm_db"]), (0.0, 0.0))
 
+    def test_keeper_held_state_prints_zero(self):
+        copy = self.copy("loop")
+        copy.edit("loop_states.dat", "7 0 0.75 0.75 1.3", "7 0 0.75 0.75 0.4")
+        status, found = run("loop", copy.folder)
+        self.assertEqual((found["pm_deg"], found["gm_db"]), (0.0, 0.0))
+
     def test_short_or_garbled_input_fails(self):
         copy = self.copy("loop")
-        copy.edit("loop_states.dat", "7 63 0.75 0.75 2.6 3.3 80 1.3e5 -97 4e6 -12 -90\n", "")
+        copy.edit("loop_states.dat", "7 63 0.75 0.75 2.6 3.3 1.1 80 1.3e5 -97 4e6 -12 -90\n", "")
         self.assertFails("loop", copy.folder)
         copy = self.copy("loop")
         copy.edit("loop_states.dat", "-95", "-9S")
         self.assertFails("loop", copy.folder)
+
+
+class Operating(Case):
+
+    def test_known_answer(self):
+        status, found = run("operating", os.path.join(CASES, "operating"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(found["c_pct"], 15.0, places=6)
+        self.assertAlmostEqual(found["site_replica"], 4.0, places=6)
+        self.assertAlmostEqual(found["replica_copy"], 5.0 / 2.125, places=4)
+        self.assertAlmostEqual(found["copy_m2"], 0.125, places=6)
+        self.assertAlmostEqual(found["margin_mv"], 62.0, places=6)
+        self.assertAlmostEqual(found["gain_vv"], 3.0, places=6)
+        self.assertAlmostEqual(found["inl_pct"], 0.0, places=6)
+
+    def test_worst_margin_in_either_place(self):
+        copy = self.copy("operating")
+        copy.edit("operating_margins.dat", "4 core.xm1 0.5 0.2", "4 core.xm1 0.23 0.2")
+        status, found = run("operating", copy.folder)
+        self.assertAlmostEqual(found["margin_mv"], 30.0, places=6)
+        copy = self.copy("operating")
+        copy.edit("operating_margins.dat", "10 ota.xmps 0.5 0.2", "10 ota.xmps 0.23 0.2")
+        status, found = run("operating", copy.folder)
+        self.assertAlmostEqual(found["margin_mv"], 30.0, places=6)
+
+    def test_keeper_held_point_prints_failing_values(self):
+        copy = self.copy("operating")
+        copy.edit("operating.dat", "outi 2.0", "outi 0.4")
+        status, found = run("operating", copy.folder)
+        self.assertEqual(status, 0)
+        self.assertEqual((found["c_pct"], found["gain_vv"], found["inl_pct"]), (100.0, 0.0, 100.0))
+        self.assertLess(found["margin_mv"], 0)
+
+    def test_short_or_garbled_input_fails(self):
+        copy = self.copy("operating")
+        copy.edit("operating_margins.dat", "10 ota.xmps 0.5 0.2\n", "")
+        self.assertFails("operating", copy.folder)
+        copy = self.copy("operating")
+        copy.edit("operating.dat", "im2 1.7e-05", "im2 1.7e-O5")
+        self.assertFails("operating", copy.folder)
+        copy = self.copy("operating")
+        copy.remove("operating_sweep.txt")
+        self.assertFails("operating", copy.folder)
 
 
 class Usage(unittest.TestCase):
