@@ -13,16 +13,20 @@ xmpbd  pb    pb    vdd  vdd  sg13_hv_pmos w=4u  l=1u
 xmpt1  sa    pb    vdd  vdd  sg13_hv_pmos w=4u  l=1u     $ 5 uA each side
 xmpt2  sb    pb    vdd  vdd  sg13_hv_pmos w=4u  l=1u
 xrdeg  sa    sb    vss rhigh w=0.5e-6 l=120e-6           $ 330 k, Gm about 5.5 uS, linear over +-0.8 V
-xmia   xa    inn   sa   sa   sg13_hv_pmos w=4u  l=2u
-xmib   x1    inp   sb   sb   sg13_hv_pmos w=4u  l=2u
+xmia1  xa    inn   sa   sa   sg13_hv_pmos w=2u  l=2u     $ two units a side, common centroid
+xmia2  xa    inn   sa   sa   sg13_hv_pmos w=2u  l=2u
+xmib1  x1    inp   sb   sb   sg13_hv_pmos w=2u  l=2u
+xmib2  x1    inp   sb   sb   sg13_hv_pmos w=2u  l=2u
 
 * mirror load
-xmla   xa    xa    vss  vss  sg13_hv_nmos w=2u  l=4u
-xmlb   x1    xa    vss  vss  sg13_hv_nmos w=2u  l=4u
+xmla1  xa    xa    vss  vss  sg13_hv_nmos w=1u  l=4u
+xmla2  xa    xa    vss  vss  sg13_hv_nmos w=1u  l=4u
+xmlb1  x1    xa    vss  vss  sg13_hv_nmos w=1u  l=4u
+xmlb2  x1    xa    vss  vss  sg13_hv_nmos w=1u  l=4u
 
 * second stage
-xmcs   out   x1    vss  vss  sg13_hv_nmos w=20u l=4u     $ 10x the load device, about 50 uA
-xmps   out   pb    vdd  vdd  sg13_hv_pmos w=56u l=1u     $ 70 uA class-A source, Vov near 0.25 V for OUTI up to 2.7 V
+xmcs   out   x1    vss  vss  sg13_hv_nmos w=20u l=4u ng=5 $ 10x the load device, about 50 uA
+xmps   out   pb    vdd  vdd  sg13_hv_pmos w=56u l=1u ng=14 $ 70 uA class-A source, Vov near 0.25 V for OUTI up to 2.7 V
 
 * Miller compensation
 xrz    x1    xc    vss rppd w=0.5e-6 l=5e-6              $ about 2.6 k, zero pushed past the crossover
