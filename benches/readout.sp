@@ -1,0 +1,118 @@
+readout: end-point gain of the readout block alone, trimmed to V7
+*------------------------------------------------------------------------------
+* readout.sp  Readout block with one site, trim current and pad load
+*------------------------------------------------------------------------------
+* The DAC is replaced by a bench current into NODE. A bisection on that
+* current brings OUTI to V7 at pH 7, then pH is swept from 4 to 10.
+
+.include ../cells/ls_up.sp
+.include ../cells/comp.sp
+.include ../cells/esd_out.sp
+.include isfet.sp
+
+.param v7=2.0 vbias_v=1.9 vref_v=0.945 ph=7 tgt_v=2.012
+
+* supplies and bias reference
+vdd    vdd   0     {vdd}
+vddd   vddd  0     {vddd}
+vbs    vbsrc 0     {vbias_v}
+rbs    vbsrc vbias 100
+
+* nominal site through the selector's on-resistance
+vref   vref  0     {vref_v}
+voff   voff  0     0
+vph    phn   0     {ph}
+xs0    s0    vref  phn  voff 0 isfet
+xron   s0    node  0     rsil w=1u l=21u                  $ about 150 ohm, the mux4 switch at 0.8 V
+
+* trim current into NODE, set by the search
+itrim  0     node  dc 0
+
+* readout block
+xdut   node  outi  iref  vbias vdd 0 readout
+
+* DAC reference as the IREF load, 8 units of two 1u/10u devices
+xrefa  iref  iref  refmid 0 sg13_hv_nmos w=8u l=10u
+xrefb  refmid iref 0     0  sg13_hv_nmos w=8u l=10u
+
+* pad resistor and clamps, pad load, comparator with its clock low
+xesd   outi  out   vdd   0  esd_out
+cpad   out   0     10p
+vtgt   tgts  0     {tgt_v}
+rtgt   tgts  tgt   10k
+ctgt   tgt   0     5p
+vck    cks   0     0
+rck    cks   ck    2k
+xcomp  outi  tgt   ck    q  vdd vddd 0 comp
+cq     q     0     20f
+
+* V7 as a node, so that .control can read the parameter
+vv7    v7n   0     {v7}
+
+* |Vtp| of an M2 finger with its well on its source, at 10 nA
+vvt    vddvt 0     {vdd}
+xvtp   vtps  vtps  vddvt vddvt sg13_hv_pmos w=0.8u l=2u
+ivtp   vtps  0     10n
+
+.control
+let gain_vv = 0
+let trim_ua = 0
+let low = -40e-6
+let high = 40e-6
+let step = 0
+
+* trim: OUTI falls as the current into NODE rises
+alter vph dc = 7
+while step < 36
+  let middle = (low + high) / 2
+  alter itrim dc = $&middle
+  op
+  if v(outi) > v(v7n)
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let trim = (low + high) / 2
+alter itrim dc = $&trim
+let trim_ua = trim * 1e6
+
+* transfer over pH 4 to 10
+dc vph 4 10 0.5
+let last = length(v(outi)) - 1
+let span = v(xs0.gs)[0] - v(xs0.gs)[last]
+let node_err_mv = 1000 * vecmax(abs(v(node) - v(xdut.vdsref)))
+let outi_low_v = vecmin(v(outi))
+let outi_high_v = vecmax(v(outi))
+let m2_margin_v = vecmin(v(outi) - v(xdut.xcore.vgp) - (v(vddvt) - v(vtps)))
+let vdd_now = v(vdd)[0]
+
+* The gain stands only where the loop regulates at every pH.
+let regulates = 1
+if node_err_mv > 10
+  let regulates = 0
+end
+if outi_low_v < 0.2
+  let regulates = 0
+end
+if outi_high_v > vdd_now - 0.2
+  let regulates = 0
+end
+if m2_margin_v < 0.1
+  let regulates = 0
+end
+if span > 0
+  if regulates > 0
+    let gain_vv = (v(outi)[0] - v(outi)[last]) / span
+  end
+end
+
+echo "gain_vv = $&gain_vv"
+echo "trim_ua = $&trim_ua"
+echo "node_err_mv = $&node_err_mv"
+echo "outi_low_v = $&outi_low_v"
+echo "outi_high_v = $&outi_high_v"
+echo "m2_margin_v = $&m2_margin_v"
+.endc
+.end
