@@ -8,14 +8,15 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
 RTL_DIR  := build/rtl
+LAYOUT_DIR := build/layout
 DEMO_DIR := build/demo
 VENV     := build/venv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 
-.PHONY: all rtl test test-meas test-rtl synth-rtl signoff demo
+.PHONY: all rtl layout picture test test-meas test-rtl synth-rtl signoff demo
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # trim logic
@@ -40,6 +41,17 @@ $(RTL_DIR) $(DEMO_DIR):
 	mkdir -p $@
 
 # ------------------------------------------------------------------------------
+# readout layout
+# ------------------------------------------------------------------------------
+# The script takes about a second, so it always runs and a patched copy of
+# it can never leave an older GDS behind.
+layout:
+	$(PYTHON) layout/readout.py $(LAYOUT_DIR)/readout.gds
+
+picture: layout
+	$(PYTHON) layout/picture.py $(LAYOUT_DIR)/readout.gds doc/readout_layout.png 1400
+
+# ------------------------------------------------------------------------------
 # tests
 # ------------------------------------------------------------------------------
 test-meas:
@@ -47,7 +59,7 @@ test-meas:
 
 # Every configuration is run whole. OPEN passes here because every open item
 # stands in signoff/pending, which is printed at the end.
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -14,12 +14,7 @@ set wr_vecnames
 .control
 dc vph0 4 10 0.25
 wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
-op
 echo "code $&trimcode" > transfer_nom.dat
-let isite = @n.xs0.xsite.nsg13_hv_nmos[ids]
-let im2 = @n.xch.xread.xcore.xm2.nsg13_hv_pmos[ids]
-echo "isite $&isite" >> transfer_nom.dat
-echo "im2 $&im2" >> transfer_nom.dat
 alterparam voff = -0.15
 reset
 .endc

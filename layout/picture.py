@@ -30,7 +30,9 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
-box = view.box()
+cellview = view.cellview(0)
+box = cellview.cell.dbbox()
 height = int(width * box.height() / box.width())
+view.zoom_box(box.enlarged(1, 1))
 view.save_image(png, width, height)
 print(f"picture.py: wrote {png} ({width} x {height})")

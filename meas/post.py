@@ -37,7 +37,6 @@ def transfer(folder):
     ph, out, gate = table["v-sweep"], table["v(out)"], table["v(xs0.gs)"]
     nominal = figures.read_values(os.path.join(folder, "transfer_nom.dat"))
     show("code", nominal["code"])
-    show("c_pct", 100.0 * (nominal["isite"] - nominal["im2"]) / nominal["isite"])
     if all(flags):
         show("gain_vv", figures.gain(ph, out, gate))
         show("sens_mv_ph", figures.sensitivity_mv_ph(ph, out))

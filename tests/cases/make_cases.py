@@ -35,7 +35,7 @@ def write(folder, name, text):
 def main():
     # span 3 x 0.318 V = 0.954 V, bow 4.77 mV = 0.5 % of span
     write("transfer", "transfer_nom.txt", transfer_table(3.0, 0.00477))
-    write("transfer", "transfer_nom.dat", "code 39\nisite 2.0e-05\nim2 1.7e-05\n")
+    write("transfer", "transfer_nom.dat", "code 39\n")
     write("transfer", "transfer_m150.txt", transfer_table(4.0, 0.0, lost_above=9.0, offset=-0.15))
     write("transfer", "transfer_m150.dat", "code 4\n")
     write("transfer", "transfer_p150.txt", transfer_table(2.0, 0.0, offset=0.15))
