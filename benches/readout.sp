@@ -49,14 +49,14 @@ cq     q     0     20f
 * V7 as a node, so that .control can read the parameter
 vv7    v7n   0     {v7}
 
-* |Vtp| of an M2 finger with its well on its source, at 10 nA
+* |Vtp| of an M2 finger with its well on its source, at 0.1 uA x W/L
 vvt    vddvt 0     {vdd}
 xvtp   vtps  vtps  vddvt vddvt sg13_hv_pmos w=0.8u l=2u
-ivtp   vtps  0     10n
+ivtp   vtps  0     40n
 
 .control
-let gain_vv = 0
-let trim_ua = 0
+set wr_singlescale
+set wr_vecnames
 let low = -40e-6
 let high = 40e-6
 let step = 0
@@ -76,43 +76,17 @@ while step < 36
 end
 let trim = (low + high) / 2
 alter itrim dc = $&trim
-let trim_ua = trim * 1e6
 
-* transfer over pH 4 to 10
+* transfer over pH 4 to 10, figures in meas/post.py
+echo "trim $&trim" > readout.dat
 dc vph 4 10 0.5
-let last = length(v(outi)) - 1
-let span = v(xs0.gs)[0] - v(xs0.gs)[last]
-let node_err_mv = 1000 * vecmax(abs(v(node) - v(xdut.vdsref)))
-let outi_low_v = vecmin(v(outi))
-let outi_high_v = vecmax(v(outi))
-let m2_margin_v = vecmin(v(outi) - v(xdut.xcore.vgp) - (v(vddvt) - v(vtps)))
-let vdd_now = v(vdd)[0]
-
-* The gain stands only where the loop regulates at every pH.
-let regulates = 1
-if node_err_mv > 10
-  let regulates = 0
-end
-if outi_low_v < 0.2
-  let regulates = 0
-end
-if outi_high_v > vdd_now - 0.2
-  let regulates = 0
-end
-if m2_margin_v < 0.1
-  let regulates = 0
-end
-if span > 0
-  if regulates > 0
-    let gain_vv = (v(outi)[0] - v(outi)[last]) / span
-  end
-end
-
-echo "gain_vv = $&gain_vv"
-echo "trim_ua = $&trim_ua"
-echo "node_err_mv = $&node_err_mv"
-echo "outi_low_v = $&outi_low_v"
-echo "outi_high_v = $&outi_high_v"
-echo "m2_margin_v = $&m2_margin_v"
+let outi = v(outi)
+let gate = v(xs0.gs)
+let node = v(node)
+let vdsref = v(xdut.vdsref)
+let vgp = v(xdut.xcore.vgp)
+let vtp = v(vddvt) - v(vtps)
+let vdd = v(vdd)
+wrdata readout.txt outi gate node vdsref vgp vtp vdd
 .endc
 .end

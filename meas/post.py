@@ -225,7 +225,32 @@ def channel(folder):
     show("trim_err_ph", figures.worst_error_ph([found["out_239u"], found["out_359u"]], found["v7"], slope))
 
 
-BENCHES = {"transfer": transfer, "drift": drift, "settle": settle, "power": power, "loop": loop, "channel": channel}
+# ---- readout block --------------------------------------------------------------
+
+READOUT = ["v-sweep", "outi", "gate", "node", "vdsref", "vgp", "vtp", "vdd"]
+M2_MARGIN_V = 0.1
+
+
+def readout(folder):
+    table = figures.read_table(os.path.join(folder, "readout.txt"), READOUT)
+    trim = figures.read_values(os.path.join(folder, "readout.dat"))
+    ph, outi, gate = table["v-sweep"], table["outi"], table["gate"]
+    flags = figures.regulated(table["node"], table["vdsref"], outi, min(table["vdd"]))
+
+    # M2 conducts where OUTI clears VGP + |Vtp| by the margin
+    margins = [o - g - t for o, g, t in zip(outi, table["vgp"], table["vtp"])]
+    show("trim_ua", 1e6 * trim["trim"])
+    show("m2_margin_v", min(margins))
+    lost = [p for p, flag, margin in zip(ph, flags, margins) if not flag or margin < M2_MARGIN_V]
+    if lost:
+        note(f"the loop does not regulate at pH {', '.join(f'{p:g}' for p in lost)}")
+        show("gain_vv", FAIL["gain"])
+    else:
+        show("gain_vv", figures.gain(ph, outi, gate))
+
+
+BENCHES = {"transfer": transfer, "drift": drift, "settle": settle, "power": power, "loop": loop, "channel": channel,
+           "readout": readout}
 
 
 def main(argv):

@@ -193,6 +193,44 @@ class Loop(Case):
         self.assertFails("loop", copy.folder)
 
 
+class Readout(Case):
+    FIRST = "4.000000000e+00 2.508800000e+00 1.130500000e+00 7.490000000e-01 7.500000000e-01 3.500000000e-01"
+    LAST = "1.000000000e+01 1.491200000e+00 8.125000000e-01 7.490000000e-01 7.500000000e-01 3.500000000e-01"
+
+    def test_known_answer(self):
+        status, found = run("readout", os.path.join(CASES, "readout"))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(found["gain_vv"], 3.2, places=6)
+        self.assertAlmostEqual(found["trim_ua"], -1.25, places=6)
+        self.assertAlmostEqual(found["m2_margin_v"], 0.4912, places=6)
+
+    def test_m2_off_at_either_end_prints_zero(self):
+        for row, vgp, margin in ((self.FIRST, "1.800000000e+00", 0.0588), (self.LAST, "8.000000000e-01", 0.0412)):
+            copy = self.copy("readout")
+            copy.edit("readout.txt", row, row.replace("3.500000000e-01", vgp))
+            status, found = run("readout", copy.folder)
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(found["m2_margin_v"], margin, places=6)
+            self.assertEqual(found["gain_vv"], 0.0)
+
+    def test_node_off_vdsref_prints_zero(self):
+        copy = self.copy("readout")
+        copy.edit("readout.txt", self.LAST, self.LAST.replace("7.490000000e-01", "7.350000000e-01", 1))
+        status, found = run("readout", copy.folder)
+        self.assertEqual((status, found["gain_vv"]), (0, 0.0))
+
+    def test_garbled_or_missing_input_fails(self):
+        copy = self.copy("readout")
+        copy.remove("readout.dat")
+        self.assertFails("readout", copy.folder)
+        copy = self.copy("readout")
+        copy.edit("readout.txt", "vgp", "v(vgp)")
+        self.assertFails("readout", copy.folder)
+        copy = self.copy("readout")
+        copy.edit("readout.txt", "2.508800000e+00", "2.5088OOOOOe+00")
+        self.assertFails("readout", copy.folder)
+
+
 class Usage(unittest.TestCase):
 
     def test_unknown_bench_or_no_folder(self):

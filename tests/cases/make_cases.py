@@ -26,6 +26,16 @@ def transfer_table(gain, bow, lost_above=None, offset=0.0):
     return "\n".join(lines) + "\n"
 
 
+def readout_table(gain, vgp=0.35, vtp=0.65):
+    """OUTI = 2 V + gain (gate - gate at pH 7) over pH 4 to 10 in steps of 0.5, VGP and |Vtp| fixed."""
+    lines = ["v-sweep outi gate node vdsref vgp vtp vdd"]
+    for step in range(13):
+        ph = 4.0 + 0.5 * step
+        outi = 2.0 + gain * (gate(ph) - gate(7.0))
+        lines.append(" ".join(f"{value:.9e}" for value in (ph, outi, gate(ph), 0.749, 0.75, vgp, vtp, 3.3)))
+    return "\n".join(lines) + "\n"
+
+
 def write(folder, name, text):
     os.makedirs(os.path.join(HERE, folder), exist_ok=True)
     with open(os.path.join(HERE, folder, name), "w") as handle:
@@ -40,6 +50,10 @@ def main():
     write("transfer", "transfer_m150.dat", "code 4\n")
     write("transfer", "transfer_p150.txt", transfer_table(2.0, 0.0, offset=0.15))
     write("transfer", "transfer_p150.dat", "code 60\n")
+
+    # readout alone: gain 3.2, OUTI from 2.509 V at pH 4 to 1.491 V at pH 10
+    write("readout", "readout.txt", readout_table(3.2))
+    write("readout", "readout.dat", "trim -1.25e-06\n")
 
     # 160 mV/pH; the 85 C, 3.6 V point moves 24 mV = 0.15 pH, the 0 C, 3.0 V point -16 mV
     sens = "\n".join([" ".join(COLUMNS[:7]),
