@@ -34,7 +34,7 @@ The blocks are listed in the following table.
 | mux4 | `cells/mux4.sp` | 4:1 hv transmission gates in the drain path, decoder with break before make |
 | core | `cells/core.sp` | M1, M2 in its own well, keeper, VBIAS divider (VK, VDSREF), replica VGP, DAC reference |
 | ota | `cells/ota.sp` | two-stage Miller OTA, PMOS input, 70 uA class-A output source |
-| readout | `cells/readout.sp` | core and OTA, the block to be drawn |
+| readout | `cells/readout.sp` | core and OTA, drawn by `layout/readout.py` (section 8) |
 | dac6 | `cells/dac6.sp` | 63 unit sinks in binary groups, 40-unit pedestal |
 | comp | `cells/comp.sp` | StrongARM comparator with SR latch, output on VDDD |
 | esd_out | `cells/esd_out.sp` | rsil series resistor (500 ohm) and hv MOS clamps at the pad |
@@ -45,8 +45,8 @@ The blocks are listed in the following table.
 ## 2 Results
 
 The figures below come from `signoff run signoff/channel.toml` as run by `.ci/run` on a clean
-clone of this commit's circuits and benches, on the schematic netlists with estimated wire loads and the kit's junction areas. No block is
-drawn yet, so no figure comes from an extracted layout, and the model is not built. Each
+clone of the circuits and benches before the readout block was drawn, on the schematic netlists with estimated wire loads and the kit's
+junction areas. The model is not built. The readout's own results on its extracted layout are in section 8. Each
 figure's row, limit and corner are in the following table. A row marked open stands in
 `signoff/pending` with its reason.
 
@@ -193,3 +193,47 @@ characterization and comparison" (L. S. Oliveira de Castro, master's dissertatio
 chapter 5). The sensor model follows the Si3N4 site-binding description of "ISFETs in
 standard CMOS technology: design and test" (R. C. dos Santos Wrege, doctoral thesis, 2022,
 section 3.2.1).
+
+## 8 Readout layout
+
+The readout block (core and OTA) is drawn by `layout/readout.py` with klayout.db from the
+kit's PCells, one device per table row, and `make layout` writes `build/layout/readout.gds`.
+The devices stand in three rows (NMOS, PMOS, resistor segments). Each routing channel between
+the rows holds one Metal2 trunk per net, the pins of the row below reach it on Metal1 and those
+of the row above on Metal3, and Metal3 spines at fixed x join the channels. Substrate bars at
+the top of the channels tie every N+ area within 20 um (LU.b), all on VSS. The Miller
+capacitor is one cmim to the right of the rows, away from the input pair.
+
+The matched groups are drawn as in the following table.
+
+| Group | Layout |
+|---|---|
+| xm2, xmpr | 0.8u/2u fingers, three for M2 and one for the copy, side by side in one orientation, a dummy at each end, M2's well on OUTI and the copy's on VBIAS |
+| xmpa, xmpb, xmpc | one row A B C C B A of two units each, dummies at both ends, one well on VBIAS |
+| xmnd, xmne | D E E D of 2u/2u units, dummies at both ends |
+| xmia, xmib | A B B A of 2u/2u units, each side in its own well on its source, dummies at both ends |
+| xmla, xmlb | A B B A of 1u/4u units below the pair, dummies at both ends, one substrate guard ring around both rows |
+| xr1 to xr4 | 43 rhigh units of 0.5u by 8.02u (18, 3, 5 and 17), spread evenly in one row |
+
+The schematics carry the same structure: the unit instances above, `ng` on xm2, xkeep, xmcs
+and xmps, and the divider as 43 units. Shorted dummies are not in the schematics because LVS
+drops them. xrb and xrdeg are folded into 20 um segments in the layout only, which LVS merges.
+Because M2 and its copy are now built from equal fingers, the copy is 0.8u wide (from 0.82u)
+and the current ratio at equal source-gate voltage is exactly 3.
+
+`signoff run signoff/readout.toml` checks the layout with the kit's DRC deck and LVS and runs
+`benches/readout.sp` on the extracted netlist: one nominal site through 150 ohm of rsil, a
+bench current into NODE found by bisection that brings OUTI to V7 at pH 7, and OUTI loaded by
+the pad resistor, 10 pF and the comparator. The results are given in the following table.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| readout.gain_vv (V/V) | >= 2.7 | 3.06 | 2.78 | 3.41 |
+| readout.trim_ua (uA) | | -1.35 | -1.97 | 1.03 |
+| readout.area_um2 | | 16321 | | |
+
+The channel benches simulate the extracted readout too, except the loop bench, which breaks
+the loop at the OTA input inside the block and so still uses the schematics of core and OTA.
+The picture below is written by `make picture` (generator `layout/picture.py`).
+
+![Readout layout](doc/readout_layout.png)
