@@ -161,7 +161,6 @@ TAPS = [
 CAP = {"x": 155, "y": 0, "w": 70, "l": 70, "top": ("xc", 3), "bottom": ("outi", 1)}
 
 PORTS = ["node", "outi", "iref", "vbias", "vdd", "vss"]
-OTA_PORTS = ["vdsref", "node", "outi", "vbias", "vdd", "vss"]
 
 # ------------------------------------------------------------------------------
 # spacings
@@ -324,10 +323,9 @@ def build(top_name, devices):
     for (net, c), (low, high) in spans.items():
         if net in spine_x:
             spans[(net, c)] = (min(low, spine_x[net]), max(high, spine_x[net]))
-    if True:
-        for net, c in (CAP["top"], CAP["bottom"]):
-            low, high = spans[(net, c)]
-            spans[(net, c)] = (low, CAP["x"] - 2.6)
+    for net, c in (CAP["top"], CAP["bottom"]):
+        low, high = spans[(net, c)]
+        spans[(net, c)] = (low, CAP["x"] - 2.6)
     for net in {net for net, c in spans}:
         channels = [c for n, c in spans if n == net]
         if len(channels) > 1 and net not in spine_x:
@@ -451,21 +449,20 @@ def build(top_name, devices):
         drawing.rect("Metal1", min(ends) + 0.08, tap_y[c] + 0.2, max(ends) - 0.08, tap_y[c] + 0.8)
 
     # Miller capacitor, plates tapped beside it onto their trunks
-    if True:
-        cap = drawing.pcell("cmim", {"w": size(CAP["w"]), "l": size(CAP["l"])})
-        drawing.put(cap, db.Trans(um(CAP["x"]), um(CAP["y"])))
-        net, c = CAP["bottom"]
-        y_b = trunk_y(net, c)
-        drawing.rect("Metal5", CAP["x"] - 2.0, y_b - 0.5, CAP["x"] - 0.3, y_b + 0.5)
-        drawing.via("Metal2", "Metal5", CAP["x"] - 2.6 + 0.35, y_b, 2, 2)
-        drawing.rect("Metal2", CAP["x"] - 2.6, y_b - 0.3, CAP["x"] - 1.9, y_b + 0.3)
-        net, c = CAP["top"]
-        y_t = trunk_y(net, c)
-        drawing.rect("TopMetal1", CAP["x"] - 4.0, y_t - 0.82, CAP["x"] + 1.0, y_t + 0.82)
-        drawing.via("Metal2", "TopMetal1", CAP["x"] - 3.2, y_t, 2, 2)
+    cap = drawing.pcell("cmim", {"w": size(CAP["w"]), "l": size(CAP["l"])})
+    drawing.put(cap, db.Trans(um(CAP["x"]), um(CAP["y"])))
+    net, c = CAP["bottom"]
+    y_b = trunk_y(net, c)
+    drawing.rect("Metal5", CAP["x"] - 2.0, y_b - 0.5, CAP["x"] - 0.3, y_b + 0.5)
+    drawing.via("Metal2", "Metal5", CAP["x"] - 2.6 + 0.35, y_b, 2, 2)
+    drawing.rect("Metal2", CAP["x"] - 2.6, y_b - 0.3, CAP["x"] - 1.9, y_b + 0.3)
+    net, c = CAP["top"]
+    y_t = trunk_y(net, c)
+    drawing.rect("TopMetal1", CAP["x"] - 4.0, y_t - 0.82, CAP["x"] + 1.0, y_t + 0.82)
+    drawing.via("Metal2", "TopMetal1", CAP["x"] - 3.2, y_t, 2, 2)
 
     # port labels on their trunks
-    for net in (PORTS if top_name == "readout" else OTA_PORTS):
+    for net in PORTS:
         keys = sorted(c for n, c in spans if n == net)
         if not keys:
             raise SystemExit(f"readout.py: port {net} has no trunk")
@@ -478,9 +475,7 @@ def build(top_name, devices):
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/readout.gds"
-    top = "ota" if os.path.basename(out).startswith("ota") else "readout"
-    devices = OTA if top == "ota" else OTA + CORE
-    drawing = build(top, devices)
+    drawing = build("readout", OTA + CORE)
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     drawing.layout.write(out)
     print(f"readout.py: wrote {out}")
