@@ -8,6 +8,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
 RTL_DIR  := build/rtl
+LAYOUT_DIR := build/layout
 DEMO_DIR := build/demo
 VENV     := build/venv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -18,9 +19,9 @@ CROSSING_DIR     := build/crossings
 CROSSING_BENCHES := shifter mux dac comp esd span
 CROSSING_CORNERS := tt,ss_cold,ff_hot_low,ss_hot,ff_cold_high,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all rtl test test-meas test-rtl synth-rtl signoff demo layout kit-rules crossings
+.PHONY: all rtl layout picture test test-meas test-rtl synth-rtl signoff demo kit-rules crossings
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # trim logic
@@ -45,6 +46,17 @@ $(RTL_DIR) $(DEMO_DIR):
 	mkdir -p $@
 
 # ------------------------------------------------------------------------------
+# readout layout
+# ------------------------------------------------------------------------------
+# The script takes about a second, so it always runs and a patched copy of
+# it can never leave an older GDS behind.
+layout:
+	$(PYTHON) layout/readout.py $(LAYOUT_DIR)/readout.gds
+
+picture: layout
+	$(PYTHON) layout/picture.py $(LAYOUT_DIR)/readout.gds doc/readout_layout.png 1400
+
+# ------------------------------------------------------------------------------
 # kit rules on the drawn readout
 # ------------------------------------------------------------------------------
 kit-rules: layout
@@ -59,13 +71,13 @@ test-meas:
 
 # Every configuration is run whole. OPEN passes here because every open item
 # stands in signoff/pending, which is printed at the end.
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: test-meas test-rtl synth-rtl signoff
+test: test-meas test-rtl synth-rtl layout kit-rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
