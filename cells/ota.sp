@@ -14,14 +14,14 @@ xmpbo  po    po    vdd  vdd  sg13_hv_pmos w=4u  l=1u        $ output source dens
 * input pair, degenerated to set a low Gm
 * The tail and load mismatch appear at the input divided by Gm, about
 * 5.5 uS, so those devices run at high overdrive with large areas (input
-* offset sigma about 2 mV against 19 mV with 4u/1u tails and 2u/4u loads).
+* offset sigma about 2.7 mV against 20 mV with 4u/1u tails and 2u/4u loads).
 xmpt1  sa    pb    vdd  vdd  sg13_hv_pmos w=10u l=21u       $ 5 uA each side
 xmpt2  sb    pb    vdd  vdd  sg13_hv_pmos w=10u l=21u
 xrdeg  sa    sb    vss  rhigh        w=0.5e-6 l=120e-6    $ 330 k, Gm about 5.5 uS, linear over +-0.8 V
-xmia_1 xa    inn   sa   sa   sg13_hv_pmos w=8u  l=8u        $ two units a side, common centroid
-xmia_2 xa    inn   sa   sa   sg13_hv_pmos w=8u  l=8u
-xmib_1 x1    inp   sb   sb   sg13_hv_pmos w=8u  l=8u
-xmib_2 x1    inp   sb   sb   sg13_hv_pmos w=8u  l=8u
+xmia_1 xa    inn   sa   sa   sg13_hv_pmos w=4u  l=4u        $ two units a side, common centroid
+xmia_2 xa    inn   sa   sa   sg13_hv_pmos w=4u  l=4u
+xmib_1 x1    inp   sb   sb   sg13_hv_pmos w=4u  l=4u
+xmib_2 x1    inp   sb   sb   sg13_hv_pmos w=4u  l=4u
 
 * mirror load
 * Vgs stays near 1.15 V at ff, 85 C, so the pair keeps its drain-source
