@@ -2,63 +2,154 @@
 .. design_notes.rst  Design failures of the channel, causes and fixes
 .. ----------------------------------------------------------------------------
 
-=========================
+============================
 Readout channel design notes
-=========================
+============================
 
-1 Temperature terms of the pH-7 output
-======================================
+1 Holding C over the corners
+============================
 
-The drift after a 27 C trim is the difference of two terms: the site current
-at a fixed gate voltage, which the loop turns into an output move through M2,
-and the source-gate voltage of M2 at a fixed current. Both were measured by the
-``tempco`` bench (sensor model at VREF = 0.945 V, pH 7, drain at 0.75 V, and
-M2 at 16.9 uA with its well on its source and its gate at 0.35 V). The
-following table gives the figures, each from ``signoff sim signoff/channel.toml
-tempco`` at the corner named in its row, on the schematic. The temperature is
-swept by the bench, so only the process and supply come from the corner.
+After trim the M2 current at V7 is fixed, so C = I_site(pH 7) - I_M2(V7) sets
+the bow of the transfer. C is the site current times one minus the product of
+three ratios: site to replica, replica to copy (the mirrors of the VGP branch)
+and copy to M2. The ``operating`` bench prints the three ratios, C and the
+smallest saturation margin of every core and OTA device at pH 4, 7 and 10 on
+the schematics of core and OTA. Its device probes need names, so it places
+``core`` and ``ota`` from their schematics. The least bow lies near C = 15 %
+at every corner, and the nonlinearity grows by about 0.2 % of span for each
+point of C away from it.
+
+The first cut moved C from 7.7 % (ss_cold) to 25 % (ff_hot), with a
+nonlinearity of 2.13 % and 2.76 % there (design review, findings L1 and L2).
+The causes and the fixes as built are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Term
+     - Cause in the first cut
+     - Fix
+   * - copy to M2
+     - The copy's source sat on VBIAS (1.90 V) and M2's on OUTI at V7
+       (2.00 V), so the ratio was (W2/Wc)(1 + 0.1 V/Vov)^2, +7 % at ss_cold
+     - VBIAS is 2.00 V, equal to V7. M2 is eight units of the copy (0.6u/4u),
+       so the ratio is 1/8 at the trimmed point. TGT stays a fixed tester
+       voltage (V7 + 9 mV). With TGT following VBIAS the C shift of the VRG
+       tap had nothing to cancel it and the nonlinearity reached 1.31 % at
+       VBIAS 1.98 V (tt)
+   * - site to replica
+     - A 1.5u replica against the 6u site changes its current ratio by about
+       4 % over the corners (narrow-width effect). VRG did not follow the
+       pH-7 term of the surface potential (+88 uV/K)
+     - The replica has the site's width (6u/7.85u). A 12.5 kohm rppd share
+       below VRG gives the divider its temperature term. The rhigh and rppd
+       corner spreads move VRG too (by about -1.6 mV with both resistor types
+       high and +2.7 mV with both low at 27 C), and at the specification's
+       corners the two effects cancel to within 1 mV
+   * - replica to copy
+     - The 4u/2u VGP sink left saturation at VGP = 0.25 V (ff_hot)
+     - Four 12u/4u units a side in weak inversion, saturated down to VGP
+       0.17 V. The long L keeps the 0.4 V Vds step to VGP at 0.3 %
+   * - replica drain
+     - The drain sits at about 0.96 V, not at VDSREF
+     - Kept. A drain at VDSREF would need a cascode or an amplifier, and the
+       term is a fixed 0.4 % (0.4 +- 0.03 % over the corners at fixed gate),
+       taken up in the replica's L
+
+This was the first recorded attempt at the corner nonlinearity. With it,
+``signoff sim signoff/channel.toml operating transfer range --corner
+tt,ss_cold,ff_hot --schematic`` gave C of 17.3, 14.6 and 15.5 % and a
+nonlinearity of 0.77, 0.58 and 0.41 % at tt, ss_cold and ff_hot, with gains of
+3.24, 3.03 and 3.31 V/V. The spread left at tt is the trim step. OUT lands
+within half an output LSB of V7, which moves the copy-to-M2 ratio by up to
++-2 %. The figures on the extracted readout are in the README.
+
+The mismatch rows (10 samples at tt, same bench, ``--samples 10``) gave C from
+11.6 to 18.3 % and a nonlinearity from 0.59 to 1.05 %. The site-to-replica
+ratio has a sigma of 2.1 % and the replica-to-copy ratio 0.9 %. The VGP sink
+runs in weak inversion for its headroom, where its current mismatch is largest.
+Both rows are open.
+
+2 DAC reference and trim range
+==============================
+
+The range in millivolts of sensor offset is 63 LSB over the site's
+transconductance, which follows the overdrive, while a copy of the replica
+current follows its square. With I_LSB as a copy of the replica current the
+range bench gave -173/+129 mV at ss_cold against -258/+210 mV at ff_hot. The
+DAC reference is now an NMOS at 0.6 V overdrive on the VH tap (1.30 V), which
+changes by -16 % and +12 % over the corners. The range bench then gave at
+least -188 mV and +218 mV at every corner and VBIAS end.
+
+The range fixes I_LSB near 0.72 uA at tt. Half an output LSB of a trimmed
++150 mV site is then 0.114 pH at tt (``transfer.half_lsb_p150_ph``) against
+the budget of 0.10 pH. At 0.66 uA the range at tt fell to -204/+159 mV. A
+6-bit DAC gives both only with a reference that follows the site's
+transconductance exactly, and this is left open with its row.
+
+3 OTA input offset
+==================
+
+The first mismatch run of the operating bench put NODE 10 to 32 mV from
+VDSREF, so every sample counted as not regulating. The degenerated input
+stage has a Gm of about 5.5 uS, and its 4u/1u tails and 2u/4u loads mismatch
+by about 2 %, about 20 mV at the input. The tails are now 10u/21u at 0.8 V
+overdrive and the loads two 8u/40u units a side, with the output source on a
+bias diode of its own. A pair of 16u/8u a side lowered the offset further but
+its source capacitance against the 330 kohm degeneration cut the gain margin
+to 10.6 dB, so the pair is two 4u/4u units a side (gain margin 16.7 dB at
+ff_hot, phase margin 66.9 deg, from ``signoff sim signoff/channel.toml loop
+--corner tt,ff_hot --schematic``). Sixteen to 24 OTA-only samples on a
+core-only deck (not kept) put the offset sigma at 2 to 2.7 mV.
+
+4 Branch currents
+=================
+
+The power bench gave 0.471 mW at tt (pH 10, the largest of pH 4, 7 and 10),
+from ``signoff sim signoff/channel.toml power --corner tt --schematic``,
+against 0.479 mW for the first cut. The branch currents at tt and pH 7 are
+listed in the following table. They were read from the device currents of the
+``operating`` deck at its trimmed point (schematic), and the two rows marked
+by difference are the supply current less the other branches.
 
 .. list-table::
    :header-rows: 1
 
-   * - Process (run)
-     - Site current 0 / 27 / 85 C (uA)
-     - Vsg of M2 0 / 27 / 85 C (V)
-   * - tt (``--corner tt``)
-     - 19.01 / 19.95 / 21.71
-     - 1.626 / 1.650 / 1.696
-   * - ss (``--corner ss_cold``)
-     - 13.87 / 14.86 / 16.83
-     - 1.702 / 1.726 / 1.774
-   * - ff (``--corner ff_hot``)
-     - 25.82 / 26.59 / 27.94
-     - 1.553 / 1.576 / 1.620
+   * - Branch
+     - Supply
+     - Current (uA)
+   * - OTA output source
+     - VDD
+     - 69.3
+   * - OTA tails and bias diodes
+     - VDD
+     - 19.9
+   * - DAC pedestal and its bias (by difference)
+     - VDD
+     - 33.8
+   * - M1
+     - VDD
+     - 2.6
+   * - replica, mirror copy and VGP copy
+     - VBIAS
+     - 9.5
+   * - DAC reference (VH replica and its mirror)
+     - VBIAS
+     - 11.4
+   * - divider and OTA bias resistor (by difference)
+     - VBIAS
+     - 6.7
 
-The site current rises with temperature at this overdrive (the threshold term
-wins over the mobility term), so the trimmed output rises with it, and M2's
-source-gate voltage rises as well. Both terms push OUT the same way, and the
-replica that makes VGP takes out most of the sum. The sensor's own surface
-potential term (psi at pH 7 scales with absolute temperature) is 17 mV of the
-42 mV worst move at tt (3.0 V, 85 C).
+VDD carries 125.6 uA and VBIAS 27.6 uA, 0.470 mW in all at pH 7.
 
-2 Mismatch record
-=================
-
-The comparator and DAC benches were run with ten fixed-seed mismatch samples at
-tt, outside CI (``signoff sim signoff/channel.toml comp --corner tt --samples
-10`` and the same for ``dac``). The comparator offset at OUTI = 2.1 V had a
-sigma of 0.75 mV (largest 1.6 mV) against the plan's 1.5 mV. The DAC's largest
-DNL over the samples was 0.094 LSB (sigma 0.026 LSB) against 0.25 LSB, and the
-bit weights stayed within 0.5 % of binary. Ten samples give only a rough sigma.
-The trim model will run 30.
-
-3 Design failures
+5 Design failures
 =================
 
 Each failure met while designing is listed below with its cause and the fix as
 built.
 
-3.1 Bench included in place of a cell
+5.1 Bench included in place of a cell
 -------------------------------------
 
 Run on its own, a bench named like a cell (the level-shifter bench, later the
@@ -66,7 +157,7 @@ comparator bench) was read in place of the cell, because ngspice looks for an
 included file next to the including deck first. The benches were renamed
 (``shifter.sp``, ``comparator.sp``) so that no bench shares a cell's name.
 
-3.2 No operating point with the real selector and DAC
+5.2 No operating point with the real selector and DAC
 -----------------------------------------------------
 
 Once ``mux4`` and ``dac6`` replaced their stand-ins, every operating point of
@@ -77,7 +168,7 @@ near singular during gmin stepping. A shunt of 1 Tohm on every node
 (``rshunt=1e12`` in the simulator options) fixes it. It loads a node by 1 pA/V,
 far below the 1 nA leakage budgets.
 
-3.3 DAC range short at the slow corner
+5.3 DAC range short at the slow corner
 --------------------------------------
 
 With the planned LSB of 0.57 uA and a pedestal of 38.5 units, the range bench
@@ -88,7 +179,7 @@ was widened for an LSB of about 0.86 uA at tt, and the pedestal was moved to
 40 units (5 sinks mirrored 1 to 8). The low end of VBIAS (1.881 V) sets the
 sizing, because the replica current falls faster than the site current there.
 
-3.4 Keeper too weak for the larger pedestal
+5.4 Keeper too weak for the larger pedestal
 -------------------------------------------
 
 After the pedestal grew, the loop lost regulation at pH 7 and code 0 (OUTI at
@@ -97,7 +188,7 @@ NODE through the keeper, and the 1u/0.5u keeper could pass it only with OUTI
 below ground. The keeper is now 8u/0.5u. With VK at 1.10 V it stays off while
 OUTI is above about 0.35 V.
 
-3.5 Power close to the limit
+5.5 Power close to the limit
 ----------------------------
 
 The larger DAC current brought the channel to 0.492 mW at tt against
@@ -105,10 +196,89 @@ The larger DAC current brought the channel to 0.492 mW at tt against
 now has one input device for eight outputs, so its input branch carries one
 eighth of the pedestal. The channel now takes 0.479 mW at tt (``power`` bench).
 
-3.6 Gain of trimmed offset sensors
+5.6 Gain of trimmed offset sensors
 ----------------------------------
 
 The trim restores the pH-7 output of an offset sensor, but not its ISFET
 operating point. At tt a +150 mV sensor reads with a gain of 1.79 V/V and a
 -150 mV sensor with 7.37 V/V, and both bow by more than 10 % of span. This is
-not fixed yet (see the design review, case S1).
+out of reach in this topology by the analysis of the plan, section 4 (design
+review, findings S1 and L7). The best figures are in ``signoff/pending``.
+
+
+5.7 Vectors read after a new analysis
+-------------------------------------
+
+The transfer bench's one-code step and the range bench's V7 were ``let``
+vectors made inside one plot and read after the next ``op`` or ``dc``, which
+starts a new plot, so ngspice reported no such variable and the run failed.
+Each value is now written as soon as it is made, or made before the first
+analysis.
+
+5.8 Negative value in a compose list
+------------------------------------
+
+``compose offsets values 0 0 0 -0.18 0.18`` reads ``0 -0.18`` as one
+subtraction, so the loop states at codes 0 and 63 took the wrong sensors and
+the pH-10 state took -180 mV. The negative entry is now set by its own
+``let``.
+
+5.9 Keeper-held state in the stability row
+------------------------------------------
+
+With the regulation check that counts OUTI below VK as no reading, the
+nominal sensor at code 0 (pH 7) is keeper-held, because the +-180 mV range
+needs the DAC to source more than the nominal site draws at code 0. The states
+at codes 0 and 63 now take the -180 and +180 mV sensors, which the search
+brings to those ends of the code range.
+
+5.10 Mux bench read a missing edge as a gap
+-------------------------------------------
+
+The switching times were preset to 0, so a decoder that never released the
+old site printed a gap of about +2000 ns. Every time is now preset to a
+failing value, a gap counts only when all four threshold crossings ran, and
+both halves of each transmission gate are timed.
+
+5.11 Slow sampled DAC runs
+--------------------------
+
+The code-step transient took 60 of the 66 s of a DAC run, which made 30
+samples too slow for CI. It moved to its own bench (``dac_step``), so the
+samples run only the static sweeps.
+
+5.12 Comparator trials at a stale latch state
+---------------------------------------------
+
+The first trip-point searches in the readout's drive read the latch before it
+had resolved, because an operating point leaves the latch in its initial
+state. A trial now counts only where the comparator's internal outputs have
+split and CMP_Q is within 20 % of a rail.
+
+5.13 Layout: divider units shorted, guard ring, spacing, trunks, well ties
+--------------------------------------------------------------------------
+
+LVS found the degeneration resistor at 40 um against 120 um, because a Metal3
+strap crossed its segment pins. The straps now run in the gaps. The guard
+ring's bars first overlapped the load and a well (NW.c1, Gat.f, Cnt.j), pSD
+between ring bars was 0.24 um against 0.31 um, Metal2 pieces holding one via
+were under minimum area (M2.d), and the far ends of long PMOS wells were more
+than 20 um from a well tap (LU.a). Each was moved or widened until the kit
+deck was clean.
+
+5.14 Wide lines facing each other
+---------------------------------
+
+The project's rule script first missed two wide lines facing each other,
+because a space check between the metal and its own wide part is shielded by
+the wide line's edge. It now measures without shielding and counts each
+mirrored pair once. The kit deck's wide-metal rules use the shielded form, so
+it can miss that case as well. It was not run on such a case to confirm.
+
+5.15 Slow LU.b check
+--------------------
+
+Growing 20 um circles around thousands of ties took 5.5 minutes on a large kit
+example. Octagons just inside and outside the circle now settle most of the N+
+area by plain sizing, and only the rest is tested against circles. Small
+cells take under a second.
