@@ -13,11 +13,7 @@ set wr_vecnames
 .include trim.sp
 .control
 dc vph0 4 10 0.25
-<<<<<<< HEAD
 wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
-=======
-wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd)
->>>>>>> layout
 echo "code $&trimcode" > transfer_nom.dat
 alterparam voff = -0.15
 reset

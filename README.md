@@ -198,28 +198,33 @@ section 3.2.1).
 
 The readout block (core and OTA) is drawn by `layout/readout.py` with klayout.db from the
 kit's PCells, one device per table row, and `make layout` writes `build/layout/readout.gds`.
-The devices stand in three rows (NMOS, PMOS, resistor segments). Each routing channel between
-the rows holds one Metal2 trunk per net, the pins of the row below reach it on Metal1 and those
-of the row above on Metal3, and Metal3 spines at fixed x join the channels. Substrate bars at
-the top of the channels tie every N+ area within 20 um (LU.b), all on VSS. The Miller
-capacitor is one cmim to the right of the rows, away from the input pair.
+The devices stand in three rows (NMOS, PMOS, resistor segments) and in three sections side by
+side: the OTA's bias, tails and output stage, the input pair with its loads, and the core. Each
+routing channel between the rows holds one Metal2 trunk per net, the pins of the row below
+reach it on Metal1 and those of the row above on Metal3, and Metal3 spines in the gutters
+between the sections join the channels. Every n-well has a tap bar along its top, which meets
+the sources of the devices inside. Substrate bars at the top of the channels tie every N+ area
+within 20 um (LU.b), all on VSS. The Miller capacitor is one cmim to the right of the rows, away
+from the input pair. Besides the ports, the top cell labels VDSREF, VK and VGP, which the
+benches probe.
 
 The matched groups are drawn as in the following table.
 
 | Group | Layout |
 |---|---|
-| xm2, xmpr | 0.8u/2u fingers, three for M2 and one for the copy, side by side in one orientation, a dummy at each end, M2's well on OUTI and the copy's on VBIAS |
-| xmpa, xmpb, xmpc | one row A B C C B A of two units each, dummies at both ends, one well on VBIAS |
-| xmnd, xmne | D E E D of 2u/2u units, dummies at both ends |
-| xmia, xmib | A B B A of 2u/2u units, each side in its own well on its source, dummies at both ends |
-| xmla, xmlb | A B B A of 1u/4u units below the pair, dummies at both ends, one substrate guard ring around both rows |
-| xr1 to xr4 | 43 rhigh units of 0.5u by 8.02u (18, 3, 5 and 17), spread evenly in one row |
+| xm2, xmpr | eight M2 units and the copy, 0.6u/4u each in one orientation, side by side with a dummy at each end, M2's well on OUTI and the copy's on VBIAS |
+| xmpa, xmpb | A A B A B A A between dummies, in the VBIAS well of the mirrors |
+| xmpd, xmpe | D E D E E, a dummy, E D E D D, between dummies in the same well |
+| xmnd, xmne | D E E D D E E D of 12u/4u units, dummies at both ends |
+| xmia, xmib | A B B A of 4u/4u units, each side in its own well on its source, dummies at both ends |
+| xmla, xmlb | A B B A of 8u/40u units below the pair, 8u/4u dummies at both ends, one substrate guard ring around both rows |
+| xr1 to xr4 | 18 segments 0.5u wide (6, 2, 1, 2, 1 and 6 for xr1, xr1b, xr2, xr3, xr3t and xr4), spread evenly in one row |
 
-The schematics carry the same structure: the unit instances above, `ng` on xm2, xkeep, xmcs
-and xmps, and the divider as 43 units. Shorted dummies are not in the schematics because LVS
-drops them. xrb and xrdeg are folded into 20 um segments in the layout only, which LVS merges.
-Because M2 and its copy are now built from equal fingers, the copy is 0.8u wide (from 0.82u)
-and the current ratio at equal source-gate voltage is exactly 3.
+The schematics hold the unit instances above. Shorted dummies are not in the schematics
+because LVS drops them. xkeep, xmcs and xmps are drawn with 2, 5 and 14 fingers, and xrb, xrdeg
+and the divider legs in straight segments, which LVS merges. The segments of a divider leg are
+shortened together by the resistance of the heads that the joints add (0.099 um of rhigh and
+0.276 um of rppd for each joint), so every leg keeps its schematic value.
 
 `signoff run signoff/readout.toml` checks the layout with the kit's DRC deck and LVS and runs
 `benches/readout.sp` on the extracted netlist: one nominal site through 150 ohm of rsil, a
@@ -228,12 +233,12 @@ the pad resistor, 10 pF and the comparator. The results are given in the followi
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| readout.gain_vv (V/V) | >= 2.7 | 3.06 | 2.78 | 3.41 |
-| readout.trim_ua (uA) | | -1.35 | -1.97 | 1.03 |
-| readout.area_um2 | | 16321 | | |
+| readout.gain_vv (V/V) | >= 2.7 | 3.20 | 3.04 | 3.33 |
+| readout.trim_ua (uA) | | 0.45 | 0.10 | 1.11 |
+| readout.area_um2 | | 49005 | | |
 
-The channel benches simulate the extracted readout too, except the loop bench, which breaks
-the loop at the OTA input inside the block and so still uses the schematics of core and OTA.
+The channel benches simulate the extracted readout too. The loop bench injects its test
+source between the node and sense pins, which are separate nets in the layout.
 The picture below is written by `make picture` (generator `layout/picture.py`).
 
 ![Readout layout](doc/readout_layout.png)
