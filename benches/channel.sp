@@ -74,7 +74,7 @@ foreach moment 239u 359u
   meas tran proberef find v(xch.xread.vdsref) at=$moment
   meas tran probeouti find v(xch.outi) at=$moment
   meas tran probevdd find v(vdd) at=$moment
-  meas tran probevk find v(xch.xread.xcore.vk) at=$moment
+  meas tran probevk find v(xch.xread.vk) at=$moment
   echo "node_$moment $&probenode" >> channel.dat
   echo "vdsref_$moment $&proberef" >> channel.dat
   echo "outi_$moment $&probeouti" >> channel.dat

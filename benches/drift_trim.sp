@@ -17,7 +17,7 @@ option temp=27
 if offsetindex = 0
   set gridfile = drift_grid.dat
   dc vph0 4 10 6
-  wrdata drift_sens.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
+  wrdata drift_sens.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.vk)
   echo "code $&trimcode" > drift.dat
 else
   if offsetindex = 1
@@ -40,7 +40,7 @@ foreach supply 3.0 3.3 3.6
     let nodenow = v(xch.node)
     let refnow = v(xch.xread.vdsref)
     let outinow = v(xch.outi)
-    let vknow = v(xch.xread.xcore.vk)
+    let vknow = v(xch.xread.vk)
     echo "$supply $celsius $&outnow $&nodenow $&refnow $&outinow $&vknow" >> $gridfile
   end
 end

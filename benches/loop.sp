@@ -106,7 +106,7 @@ while state < 5
   let nodenow = v(node)
   let refnow = v(xread.vdsref)
   let outinow = v(outi)
-  let vknow = v(xread.xcore.vk)
+  let vknow = v(xread.vk)
   let vddnow = v(vdd)
   ac dec 20 10 1g
   let loopgain = -v(node) / v(inn)

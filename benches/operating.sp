@@ -16,7 +16,7 @@ operating: core ratios, C and saturation margins of the trimmed readout
 
 * channel blocks
 xmux   s0 s1 s2 s3 node sel0 sel1 vdd vddd 0 mux4
-xcore  node outi vdsref iref vbias vdd 0 core
+xcore  node outi vdsref vk iref vbias vdd 0 core
 xota   vdsref node outi vbias vdd 0 ota
 xdac   node d0 d1 d2 d3 d4 d5 iref vdd vddd 0 dac6
 xcomp  outi tgt cmp_ck cmp_q vdd vddd 0 comp
@@ -46,7 +46,7 @@ let im2 = im2 + @n.xcore.xm2_5.nsg13_hv_pmos[ids] + @n.xcore.xm2_6.nsg13_hv_pmos
 let nodenow = v(node)
 let refnow = v(vdsref)
 let outinow = v(outi)
-let vknow = v(xcore.vk)
+let vknow = v(vk)
 let vddnow = v(vdd)
 echo "code $&trimcode" > operating.dat
 echo "isite $&isite" >> operating.dat
@@ -101,6 +101,6 @@ end
 alterparam ph0 = 7
 reset
 dc vph0 4 10 0.25
-wrdata operating_sweep.txt v(out) v(xs0.gs) v(node) v(vdsref) v(outi) v(vdd) v(xcore.vk)
+wrdata operating_sweep.txt v(out) v(xs0.gs) v(node) v(vdsref) v(outi) v(vdd) v(vk)
 .endc
 .end

@@ -21,7 +21,7 @@ foreach acidity 4 7 10
   meas tran nodeend find v(xch.node) at=30u
   meas tran refend find v(xch.xread.vdsref) at=30u
   meas tran outiend find v(xch.outi) at=30u
-  meas tran vkend find v(xch.xread.xcore.vk) at=30u
+  meas tran vkend find v(xch.xread.vk) at=30u
   let vddnow = v(vdd)[0]
   echo "power_$acidity $&pavg" >> power.dat
   echo "node_$acidity $&nodeend" >> power.dat

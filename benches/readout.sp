@@ -87,7 +87,7 @@ let vdsref = v(xdut.vdsref)
 let vgp = v(xdut.xcore.vgp)
 let vtp = v(vddvt) - v(vtps)
 let vdd = v(vdd)
-let vk = v(xdut.xcore.vk)
+let vk = v(xdut.vk)
 wrdata readout.txt outi gate node vdsref vgp vtp vdd vk
 .endc
 .end

@@ -33,7 +33,7 @@ foreach site 1 2
   let nodenow = v(xch.node)
   let refnow = v(xch.xread.vdsref)
   let outinow = v(xch.outi)
-  let vknow = v(xch.xread.xcore.vk)
+  let vknow = v(xch.xread.vk)
   let vddnow = v(vdd)
   echo "out_$site $&outnow" >> settle.dat
   echo "node_$site $&nodenow" >> settle.dat

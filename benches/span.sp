@@ -29,7 +29,7 @@ while point < 3
   let outs[point] = v(out)
   let gates[point] = v(xs0.gs)
   let error = abs(v(xch.node) - v(xch.xread.vdsref))
-  if error > 0.01 or v(xch.outi) < 0.1 or v(xch.outi) > v(vdd) - 0.1 or v(xch.outi) < v(xch.xread.xcore.vk)
+  if error > 0.01 or v(xch.outi) < 0.1 or v(xch.outi) > v(vdd) - 0.1 or v(xch.outi) < v(xch.xread.vk)
     let lost = 1
     echo "note: the loop does not regulate at pH $&phnow"
   end

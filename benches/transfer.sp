@@ -13,7 +13,7 @@ set wr_vecnames
 .include trim.sp
 .control
 dc vph0 4 10 0.25
-wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
+wrdata transfer_nom.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.vk)
 echo "code $&trimcode" > transfer_nom.dat
 alterparam voff = -0.15
 reset
@@ -23,7 +23,7 @@ reset
 .include trim.sp
 .control
 dc vph0 4 10 0.25
-wrdata transfer_m150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
+wrdata transfer_m150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.vk)
 echo "code $&trimcode" > transfer_m150.dat
 alterparam voff = 0.15
 reset
@@ -33,7 +33,7 @@ reset
 .include trim.sp
 .control
 dc vph0 4 10 0.25
-wrdata transfer_p150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.xcore.vk)
+wrdata transfer_p150.txt v(out) v(xs0.gs) v(xch.node) v(xch.xread.vdsref) v(xch.outi) v(vdd) v(xch.xread.vk)
 echo "code $&trimcode" > transfer_p150.dat
 
 * output step of one code at the trimmed point

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * core.sp  Complementary readout core with its references
 *------------------------------------------------------------------------------
-.subckt core node outi vdsref iref vbias vdd vss
+.subckt core node outi vdsref vk iref vbias vdd vss
 
 * readout devices
 xm1    vdd   vbias node vss  sg13_hv_nmos w=1.1u  l=4u          $ about 2.4 uA at Vgs 1.25 V, centres the trim code near 40

@@ -161,7 +161,7 @@ PORTS = ["node", "sense", "outi", "iref", "vbias", "vdd", "vss"]
 
 # Inner nets that the benches probe keep their flat names under a layout fault
 # only when they are labelled.
-PROBED = ["vdsref", "xcore_vk", "xcore_vgp"]
+PROBED = ["vdsref", "vk", "xcore_vgp"]
 
 ROWS = ["A", "B", "C"]
 LAYERS = {

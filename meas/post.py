@@ -23,13 +23,13 @@ def note(text):
 # ---- transfer -----------------------------------------------------------------
 
 SWEEP = ["v-sweep", "v(out)", "v(xs0.gs)", "v(xch.node)", "v(xch.xread.vdsref)", "v(xch.outi)", "v(vdd)",
-         "v(xch.xread.xcore.vk)"]
+         "v(xch.xread.vk)"]
 
 
 def sweep(folder, name):
     table = figures.read_table(os.path.join(folder, f"{name}.txt"), SWEEP)
     flags = figures.regulated(table["v(xch.node)"], table["v(xch.xread.vdsref)"], table["v(xch.outi)"],
-                              min(table["v(vdd)"]), table["v(xch.xread.xcore.vk)"])
+                              min(table["v(vdd)"]), table["v(xch.xread.vk)"])
     return table, flags
 
 
@@ -75,7 +75,7 @@ def transfer(folder):
 
 # ---- operating ----------------------------------------------------------------
 
-OPERATING_SWEEP = ["v-sweep", "v(out)", "v(xs0.gs)", "v(node)", "v(vdsref)", "v(outi)", "v(vdd)", "v(xcore.vk)"]
+OPERATING_SWEEP = ["v-sweep", "v(out)", "v(xs0.gs)", "v(node)", "v(vdsref)", "v(outi)", "v(vdd)", "v(vk)"]
 MARGIN_DEVICES = 24
 
 
@@ -90,7 +90,7 @@ def operating(folder):
         raise BadData(f"operating_margins.dat holds {len(rows)} rows at pH {acidities}")
     table = figures.read_table(os.path.join(folder, "operating_sweep.txt"), OPERATING_SWEEP)
     flags = figures.regulated(table["v(node)"], table["v(vdsref)"], table["v(outi)"], min(table["v(vdd)"]),
-                              table["v(xcore.vk)"])
+                              table["v(vk)"])
     if not figures.regulated([node], [vdsref], [outi], vdd, [vk])[0] or not all(flags) or min(isite, im2) <= 0:
         note("the loop does not regulate at the trimmed point or over pH 4 to 10")
         for name, value in (("c_pct", FAIL["inl"]), ("margin_mv", -FAIL["inl"]), ("gain_vv", FAIL["gain"]),

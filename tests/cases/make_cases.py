@@ -8,7 +8,7 @@ import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 COLUMNS = ["v-sweep", "v(out)", "v(xs0.gs)", "v(xch.node)", "v(xch.xread.vdsref)", "v(xch.outi)", "v(vdd)",
-           "v(xch.xread.xcore.vk)"]
+           "v(xch.xread.vk)"]
 VK = 1.1
 
 
@@ -112,7 +112,7 @@ def main():
             vds = 0.262 if (ph, device) == (10, "core.xmne_1") else 0.5
             margins.append(f"{ph} {device} {vds} 0.2")
     write("operating", "operating_margins.dat", "\n".join(margins) + "\n")
-    sweep = ["v-sweep v(out) v(xs0.gs) v(node) v(vdsref) v(outi) v(vdd) v(xcore.vk)"]
+    sweep = ["v-sweep v(out) v(xs0.gs) v(node) v(vdsref) v(outi) v(vdd) v(vk)"]
     for step in range(25):
         ph = 4.0 + 0.25 * step
         out = 2.0 + 3.0 * (gate(ph) - gate(7.0))
