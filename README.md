@@ -6,7 +6,7 @@ nonnernst-trim is an analog IP for IHP SG13G2 that reads one of four ISFET sites
 sensor chip. It uses complementary active ISFET readout. The OTA holds the selected ISFET's
 drain (NODE) at VDSREF, an NMOS with its gate on VBIAS feeds part of the drain current, and
 a PMOS (M2) driven at its source by the OTA absorbs the change of ISFET current with pH. The
-surface potential is amplified by the ratio of the two transconductances, about 3.3 V/V at
+surface potential is amplified by the ratio of the two transconductances, about 3.2 V/V at
 typical, instead of the Nernst-limited unity gain of a constant-current readout. A 6-bit
 current DAC on NODE trims out the sensor's threshold offset in production. The trim logic
 binary-searches the code against a target voltage on a tester pin through a clocked
@@ -32,9 +32,9 @@ The blocks are listed in the following table.
 | Block | File | Function |
 |---|---|---|
 | mux4 | `cells/mux4.sp` | 4:1 hv transmission gates in the drain path, decoder with break before make |
-| core | `cells/core.sp` | M1, M2 in its own well, keeper, VBIAS divider (VK, VDSREF), replica VGP, DAC reference |
-| ota | `cells/ota.sp` | two-stage Miller OTA, PMOS input, 70 uA class-A output source |
-| readout | `cells/readout.sp` | core and OTA, drawn by `layout/readout.py` (section 8) |
+| core | `cells/core.sp` | M1, M2 as eight units in its own well, keeper, VBIAS divider (VH, VK, VRG, VDSREF), site-width replica and the VGP copy unit, DAC reference on VH |
+| ota | `cells/ota.sp` | two-stage Miller OTA, degenerated PMOS input for a 5.5 uS Gm, 70 uA class-A output source |
+| readout | `cells/readout.sp` | core and OTA, with the OTA's inverting input on its own pin (sense), drawn by `layout/readout.py` (section 8) |
 | dac6 | `cells/dac6.sp` | 63 unit sinks in binary groups, 40-unit pedestal |
 | comp | `cells/comp.sp` | StrongARM comparator with SR latch, output on VDDD |
 | esd_out | `cells/esd_out.sp` | rsil series resistor (500 ohm) and hv MOS clamps at the pad |
@@ -112,23 +112,24 @@ The ports of the top cell `channel` are given in the following table.
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VSS | supply | 0 V | ground, substrate and ISFET sources |
 | VDDD | supply | 1.08 to 1.32 V | logic supply |
-| VBIAS | analog input | 1.90 V +-1 % | M1 gate, source of every reference and bias current |
+| VBIAS | analog input | 2.00 V +-1 % | M1 gate, source of every reference and bias current, equal to V7 |
 | S0 to S3 | analog | near 0.75 V | ISFET site drains |
 | OUT | pad | 1.2 to 2.7 V | output through 500 ohm, 10 pF load |
 | TGT | analog input | 1.0 to 2.5 V | tester target, test mode only |
 | SEL[1:0], D[5:0], CMP_CK | logic input | VDDD levels | shifted up inside each block |
 | CMP_Q | logic output | VDDD levels | high when OUTI is above TGT |
 
-VBIAS must lie within 1 % of 1.90 V, both during the trim and in use. VDSREF, VGP and the DAC
-reference all scale with it. A part trimmed at 1.90 V and read at 1.881 or 1.919 V moves by at
-most 0.054 pH at pH 7 (0.040 pH at ss_cold, 0.048 pH at ff_hot), as printed by `signoff sim
-signoff/channel.toml vbias --corner CORNER` on the schematic.
+VBIAS must lie within 1 % of 2.00 V, both during the trim and in use. VDSREF, VRG, VK, VH and
+the DAC reference are taps or copies of it. The VGP copy has its source on VBIAS and M2 has its
+source on OUTI, which the trim brings to V7 = 2.00 V, so both run at one source-gate voltage at
+pH 7 when VBIAS is at its nominal value. TGT is a fixed tester voltage and does not follow
+VBIAS. The `vbias` bench trims at 2.00 V and reads at 1.98 and 2.02 V.
 
 ## 4 Trim sequence
 
 The trim runs at 27 C and 3.3 V with VREF at the pH-7 equivalent of the sensor bench
-(0.945 V) and site 0 selected. The tester applies VBIAS and TGT = V7 + 12 mV (half an output LSB), where V7 =
-2.00 V, releases reset, holds TRIM_GO high for at least two periods of the 1 MHz clock and waits
+(0.945 V) and site 0 selected. The tester applies VBIAS = 2.00 V and TGT = V7 + 9 mV (half an output
+LSB of the nominal site), where V7 = 2.00 V, releases reset, holds TRIM_GO high for at least two periods of the 1 MHz clock and waits
 for DONE (about 200 us). The result is the largest code with OUTI below TGT. It is held on
 D[5:0], and CLIP is asserted when the search ended at code 0 or 63.
 
@@ -144,14 +145,14 @@ signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pend
 | ngspice 45 with the ivlng library | benches, trim logic in d_cosim |
 | Icarus Verilog 13 | trim logic image and its testbench |
 | Yosys with read_slang | synthesis check of the trim logic |
-| Python 3 | bench figures (`meas/`) and their tests |
-| IHP SG13G2 PDK under PDK_ROOT | device models |
+| Python 3 with the klayout module | bench figures (`meas/`), the readout layout, the kit-rule script and their tests |
+| IHP SG13G2 PDK under PDK_ROOT | device models, PCells, DRC and LVS decks |
 
 Two commands do all the set-up on a fresh machine with these tools.
 
 ```
 make demo    # the whole channel at tt: trim of site 0, then the four sites, table and PNG
-make test    # unit tests, logic testbench and synthesis, signoff run on each configuration
+make test    # unit tests, logic testbench and synthesis, layout, kit rules, signoff run on each configuration
 ```
 
 `make demo` installs matplotlib into `build/venv`, runs the channel bench and prints the site
@@ -173,6 +174,13 @@ a two-point calibration removes. The plot goes to `build/demo/channel_tt.png`. T
 
 ![Channel at tt](doc/channel_tt.png)
 
+`make layout` draws the readout into `build/layout/readout.gds`, and `make kit-rules` measures
+two of the kit's rules on it with the project's own script (`layout/kit_rules.py`): every part
+of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the wide-metal
+spacing on Metal1 to Metal5 and TopMetal2. It prints its figures and fails on any violation.
+`make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges, outside CI (`doc/crossings.rst`).
+
 `.ci/run` calls `make test` with an empty HOME after checking the tools. Its wall time on
 this machine (8 threads) was 581 s, on a clean clone.
 
@@ -186,7 +194,8 @@ this machine (8 threads) was 581 s, on a clean clone.
 | Document | Content |
 |---|---|
 | `doc/design_review.rst` | review findings of the plan, their fixes and the benches that cover them |
-| `doc/design_notes.rst` | design failures met so far with cause and fix, temperature terms of the drift |
+| `doc/design_notes.rst` | how C is held over the corners, the DAC reference and range, the OTA offset, branch currents, design failures with cause and fix |
+| `doc/crossings.rst` | each block's shortest bench at the crossings of the specification's ranges (`make crossings`, outside CI) |
 
 The topology follows "Improved ISFET readout circuit applicable to pH reading:
 characterization and comparison" (L. S. Oliveira de Castro, master's dissertation, 2019,
