@@ -16,7 +16,7 @@ CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel/tt
 READOUT_GDS := build/layout/readout.gds
 
 CROSSING_DIR     := build/crossings
-CROSSING_BENCHES := shifter mux dac comp esd span
+CROSSING_BENCHES := shifter mux dac comp esd span operating
 CROSSING_CORNERS := tt,ss_cold,ff_hot_low,ss_hot,ff_cold_high,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
 .PHONY: all rtl layout picture test test-meas test-rtl synth-rtl signoff demo kit-rules crossings
@@ -97,10 +97,10 @@ demo: rtl $(VENV)/bin/python | $(DEMO_DIR)
 # ------------------------------------------------------------------------------
 # The table is printed even where a row is missed, and the target then fails
 # with the simulation's status.
-crossings:
+crossings: rtl layout
 	@status=0; \
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  --samples 0 -j 2 --out $(CROSSING_DIR) || status=$$?; \
+	  --samples 0 -j 6 --out $(CROSSING_DIR) || status=$$?; \
 	echo "== crossings: row figures by corner"; \
 	$(PYTHON) -m meas.crossings $(CROSSING_DIR)/spec/values.csv $(CROSSING_CORNERS) || status=1; \
 	exit $$status

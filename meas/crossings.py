@@ -4,7 +4,8 @@
 """Usage: python3 -m meas.crossings VALUES_CSV CORNER,CORNER,...
 
 VALUES_CSV is the spec/values.csv that signoff sim leaves. Prints one line a
-row and one column a corner. Exits 1 where a row has no number at a corner."""
+row and one column a corner. A row run at extra points (at = {...}) gets one
+line a point, named after it. Exits 1 where a row has no number at a corner."""
 
 import csv
 import math
@@ -33,8 +34,11 @@ def read_values(path, corners):
         if len(fields) != len(HEADER):
             raise BadData(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
         name, where, value, unit, _ = fields
+        where, _, point = where.partition(" ")
         if where not in corners:
             raise BadData(f"{path}:{number}: corner {where!r} was not asked for")
+        if point:
+            name = f"{name} {point}"
         row = rows.setdefault(name, {"unit": unit, "values": {}})
         if where in row["values"]:
             raise BadData(f"{path}:{number}: {name} at {where} given twice")

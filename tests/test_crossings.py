@@ -42,6 +42,23 @@ class Table(unittest.TestCase):
         self.assertEqual(lines[2].split(), ["span_out_ph4", "V", "2.531", "2.784"])
         self.assertEqual(len(lines), 3)
 
+    def test_a_point_of_a_row_gets_its_own_line(self):
+        path = self.edited("span_out_ph4,ff_hot_low,2.7839,V,schematic",
+                           "span_out_ph4,ff_hot_low,2.7839,V,schematic\n"
+                           "span_out_ph4,ss_cold vbias_v=2.02,2.5,V,schematic\n"
+                           "span_out_ph4,ff_hot_low vbias_v=2.02,2.8,V,schematic")
+        status, lines, _ = run(path, CORNERS)
+        self.assertEqual(status, 0)
+        self.assertEqual(lines[3].split(), ["span_out_ph4", "vbias_v=2.02", "V", "2.5", "2.8"])
+
+    def test_a_point_at_a_corner_not_asked_for_fails(self):
+        path = self.edited("span_out_ph4,ff_hot_low,2.7839,V,schematic",
+                           "span_out_ph4,ff_hot_low,2.7839,V,schematic\n"
+                           "span_out_ph4,tt vbias_v=2.02,2.5,V,schematic")
+        status, _, errors = run(path, CORNERS)
+        self.assertEqual(status, 1)
+        self.assertIn("'tt' was not asked for", errors)
+
     def test_corners_follow_the_order_asked(self):
         status, lines, _ = run(CASE, "ff_hot_low,ss_cold")
         self.assertEqual(status, 0)
