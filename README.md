@@ -161,15 +161,16 @@ table. The read-back uses the one-point trim at pH 7 and the slope between the p
 
 ```
 site    pH   time   OUT (V)  pH read   error
-   0   7.0   239u    1.9961    7.022  +0.022
-   1   6.5   269u    2.0829    6.521  +0.021
-   2   7.5   299u    1.9099    7.521  +0.021
-   3   4.0   329u    2.5288    3.944  -0.056
-   0   7.0   359u    1.9961    7.022  +0.022
+   0   7.0   239u    1.9895    7.062  +0.062
+   1   6.5   269u    2.0737    6.561  +0.061
+   2   7.5   299u    1.9056    7.561  +0.061
+   3   4.0   329u    2.5038    4.002  +0.002
+   0   7.0   359u    1.9895    7.062  +0.062
 ```
 
-The pH-4 site reads 0.056 pH low because the slope at pH 7 is used over the whole span, which
-a two-point calibration removes. The plot goes to `build/demo/channel_tt.png`. The committed copy
+The trim ends at code 39 with OUT 10.5 mV below V7, so every site reads about 0.06 pH high.
+At pH 4 the bow of the transfer against the slope at pH 7 takes that back, which a two-point
+calibration would remove. The plot goes to `build/demo/channel_tt.png`. The committed copy
 `doc/channel_tt.png` was written by that command (generator `meas/demo.py`).
 
 ![Channel at tt](doc/channel_tt.png)
