@@ -27,8 +27,9 @@ module transfer_tb;
   initial begin
     if (!$value$plusargs("table=%s", path))
       $fatal(1, "transfer_tb: no +table=PATH");
-    if ($value$plusargs("voff=%f", voff))
-      $display("voff = %g", voff);
+    void'($value$plusargs("voff=%f", voff));
+    if ($test$plusargs("site_open"))
+      site_open = 1'b1;
 
     // trim at pH 7, MSB first, as trim_ctrl
     #SETTLE;
