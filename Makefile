@@ -8,6 +8,8 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 
 RTL_DIR  := build/rtl
+LOGIC_DIR := build/logic
+LOGIC_PARAMS := tests/cases/logic/channel_tt.params
 LAYOUT_DIR := build/layout
 DEMO_DIR := build/demo
 VENV     := build/venv
@@ -19,7 +21,8 @@ CROSSING_DIR     := build/crossings
 CROSSING_BENCHES := shifter mux dac comp esd span operating
 CROSSING_CORNERS := tt,ss_cold,ff_hot_low,ss_hot,ff_cold_high,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all rtl layout picture test test-meas test-rtl synth-rtl signoff demo kit-rules crossings
+.PHONY: all rtl layout picture test test-meas test-rtl synth-rtl logic-bench reset-bench signoff demo \
+        kit-rules crossings
 
 all: rtl layout
 
@@ -42,7 +45,14 @@ synth-rtl: rtl/trim_ctrl.sv | $(RTL_DIR)
 	$(YOSYS) -q -l $(RTL_DIR)/trim_ctrl.yosys.log \
 	  -p "read_slang $<; synth -top trim_ctrl; check -assert; stat"
 
-$(RTL_DIR) $(DEMO_DIR):
+# The command benches of signoff's logic rows, run by hand.
+logic-bench: | $(LOGIC_DIR)
+	$(PYTHON) -m meas.logic bench $(LOGIC_PARAMS) $(LOGIC_DIR)
+
+reset-bench: | $(LOGIC_DIR)
+	$(PYTHON) -m meas.logic reset $(LOGIC_DIR)
+
+$(RTL_DIR) $(LOGIC_DIR) $(DEMO_DIR):
 	mkdir -p $@
 
 # ------------------------------------------------------------------------------

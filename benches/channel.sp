@@ -41,12 +41,22 @@ vsel1  sel1s 0     pwl(0 0 270u 0 270.005u {vddd} 330u {vddd} 330.005u 0)
 rsel0  sel0s sel0  2k
 rsel1  sel1s sel1  2k
 
+* code port idle: LOAD_N high, SCK and SDI low
+vload  loads 0     pwl(0 0 10u {vddd})
+rload  loads load_n 1k
+vsck   scks  0     0
+rsck   scks  sck   1k
+vsdi   sdis  0     0
+rsdi   sdis  sdi   1k
+
 * trim logic and channel
-xlogic clk rst_n trim_go cmp_q d0 d1 d2 d3 d4 d5 cmp_ck done clip vddd 0 trim_logic
+xlogic clk rst_n trim_go cmp_q sck sdi load_n d0 d1 d2 d3 d4 d5 cmp_ck done clip sdo vddd 0
++      trim_logic
 xch    s0 s1 s2 s3 out tgt vbias sel0 sel1 d0 d1 d2 d3 d4 d5 cmp_ck cmp_q vdd vddd 0 channel
 cpad   out   0     10p
 cdone  done  0     20f
 cclip  clip  0     20f
+csdo   sdo   0     20f
 
 .control
 set wr_singlescale

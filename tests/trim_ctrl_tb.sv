@@ -9,15 +9,20 @@ module trim_ctrl_tb;
   localparam real PERIOD        = 1000.0;
   localparam int  SEARCH_CLOCKS = 6 * (N_SETTLE + 3) + 3;
   localparam int  TIMEOUT       = SEARCH_CLOCKS + 20;
+  localparam real SCK_HALF      = 2 * PERIOD;
 
   logic       clk     = 1'b0;
   logic       rst_n;
   logic       trim_go = 1'b0;
   logic       cmp_q   = 1'b0;
+  logic       sck     = 1'b0;
+  logic       sdi     = 1'b0;
+  logic       load_n  = 1'b1;
   logic [5:0] d;
   logic       cmp_ck;
   logic       done;
   logic       clip;
+  logic       sdo;
 
   int  failures  = 0;
   int  threshold = 0;
@@ -27,6 +32,7 @@ module trim_ctrl_tb;
   real ck_rose   = 0.0;
   real go_rose   = 0.0;
   real done_rose = 0.0;
+  int  d_moves   = 0;
 
   trim_ctrl #(.N_SETTLE(N_SETTLE)) dut (.*);
 
@@ -53,7 +59,11 @@ module trim_ctrl_tb;
     $display("FAIL %0t: %s", $realtime, what);
   endtask
 
-  always @(d) d_changed = $realtime;
+  always @(d) begin
+    d_changed = $realtime;
+    if (!load_n)
+      d_moves++;
+  end
 
   always @(posedge cmp_ck) begin
     pulses++;
@@ -74,8 +84,8 @@ module trim_ctrl_tb;
   // Reduction XOR is used because $isunknown of a concatenation is always
   // true in Icarus.
   always @(clk)
-    if (checking && (^{d, cmp_ck, done, clip}) === 1'bx)
-      fail($sformatf("unknown output d=%b cmp_ck=%b done=%b clip=%b", d, cmp_ck, done, clip));
+    if (checking && (^{d, cmp_ck, done, clip, sdo}) === 1'bx)
+      fail($sformatf("unknown output d=%b cmp_ck=%b done=%b clip=%b sdo=%b", d, cmp_ck, done, clip, sdo));
 
   // ---------------------------------------------------------------------------
   // sequences
@@ -110,8 +120,44 @@ module trim_ctrl_tb;
   endtask
 
   task automatic check_reset_state(input string label);
-    if (d !== 6'b100000 || cmp_ck !== 1'b0 || done !== 1'b0 || clip !== 1'b0)
-      fail($sformatf("%s: d=%b cmp_ck=%b done=%b clip=%b", label, d, cmp_ck, done, clip));
+    if (d !== 6'b100000 || cmp_ck !== 1'b0 || done !== 1'b0 || clip !== 1'b0 || sdo !== 1'b0)
+      fail($sformatf("%s: d=%b cmp_ck=%b done=%b clip=%b sdo=%b", label, d, cmp_ck, done, clip, sdo));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // serial port
+  // ---------------------------------------------------------------------------
+  // SCK runs at CLK/4, SDI changes while SCK is low and SDO is read just
+  // before each rising edge.
+  task automatic select();
+    #(PERIOD + 163) load_n = 1'b0;
+    #(SCK_HALF);
+  endtask
+
+  task automatic shift_bits(input logic [5:0] written, output logic [5:0] read);
+    for (int k = 5; k >= 0; k--) begin
+      sdi = written[k];
+      #(SCK_HALF) read[k] = sdo;
+      sck = 1'b1;
+      #(SCK_HALF) sck = 1'b0;
+    end
+  endtask
+
+  task automatic deselect();
+    #(SCK_HALF) load_n = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic transfer(input logic [5:0] written, output logic [5:0] read);
+    select();
+    shift_bits(written, read);
+    deselect();
+  endtask
+
+  task automatic check_port(input int expected, input int read, input string label);
+    if (read != expected)
+      fail($sformatf("%s: read %0d, expected %0d", label, read, expected));
   endtask
 
   task automatic search(input int level);
@@ -172,6 +218,89 @@ module trim_ctrl_tb;
     if (pulses != 0)
       fail("strobe after reset without trim_go");
     search(25);
+
+    // read back and restore the same code
+    begin
+      logic [5:0] read;
+      d_moves = 0;
+      transfer(6'd25, read);
+      check_port(25, read, "read-back");
+      if (d_moves != 0)
+        fail($sformatf("read-back: d moved %0d times while load_n was low", d_moves));
+      if (d !== 6'd25 || !done || clip)
+        fail($sformatf("read-back: d=%0d done=%b clip=%b", d, done, clip));
+
+      // load a new code, which reaches d only when load_n rises
+      select();
+      shift_bits(6'd42, read);
+      if (d !== 6'd25)
+        fail($sformatf("load: d=%0d before load_n rose", d));
+      deselect();
+      if (d !== 6'd42)
+        fail($sformatf("load: d=%0d, expected 42", d));
+      transfer(6'd42, read);
+      check_port(42, read, "read-back of a loaded code");
+
+      // every bit pattern through the port
+      for (int code = 0; code < 64; code++) begin
+        transfer(6'(code), read);
+        if (d !== 6'(code))
+          fail($sformatf("load of %0d: d=%0d", code, d));
+        transfer(6'(code), read);
+        check_port(code, read, $sformatf("read-back of %0d", code));
+      end
+
+      // no clock at all leaves d unchanged
+      select();
+      deselect();
+      if (d !== 6'd63)
+        fail($sformatf("empty load: d=%0d", d));
+
+      // trim_go while the port is selected
+      pulses = 0;
+      select();
+      request();
+      repeat (2 * (N_SETTLE + 3)) @(posedge clk);
+      shift_bits(6'd9, read);
+      deselect();
+      repeat (2 * (N_SETTLE + 3)) @(posedge clk);
+      if (pulses != 0)
+        fail("trim_go during a load started a search");
+      if (d !== 6'd9)
+        fail($sformatf("load with trim_go: d=%0d, expected 9", d));
+
+      // a load during a search, and load_n low across the end of a search
+      threshold = 50;
+      pulses    = 0;
+      request();
+      repeat (20) @(posedge clk);
+      transfer(6'd3, read);
+      wait_done();
+      check_result(50, "load during a search");
+      pulses = 0;
+      request();
+      repeat (20) @(posedge clk);
+      select();
+      wait_done();
+      check_result(50, "load_n low at the end of a search");
+      deselect();
+      if (d !== 6'd50)
+        fail($sformatf("load_n rising after a search: d=%0d", d));
+
+      // Reset while the port is selected. load_n is still low when reset
+      // ends, so the port captures the reset code again and restores it.
+      select();
+      shift_bits(6'd21, read);
+      #229 rst_n = 1'b0;
+      #1 check_reset_state("reset during a load");
+      #(3 * PERIOD) rst_n = 1'b1;
+      repeat (3) @(posedge clk);
+      #(SCK_HALF) load_n = 1'b1;
+      repeat (4) @(posedge clk);
+      #1;
+      if (d !== 6'd32 || done !== 1'b0 || clip !== 1'b0 || sdo !== 1'b1)
+        fail($sformatf("load_n rising after reset: d=%0d done=%b clip=%b sdo=%b", d, done, clip, sdo));
+    end
 
     $display("failures = %0d", failures);
     if (failures > 0)
