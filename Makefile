@@ -22,7 +22,7 @@ CROSSING_BENCHES := shifter mux dac comp esd span operating
 CROSSING_CORNERS := tt,ss_cold,ff_hot_low,ss_hot,ff_cold_high,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
 .PHONY: all rtl layout picture test test-meas test-rtl synth-rtl logic-bench reset-bench signoff demo \
-        kit-rules crossings
+        kit-rules crossings datasheet
 
 all: rtl layout
 
@@ -114,3 +114,17 @@ crossings: rtl layout
 	echo "== crossings: row figures by corner"; \
 	$(PYTHON) -m meas.crossings $(CROSSING_DIR)/spec/values.csv $(CROSSING_CORNERS) || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# The PNGs in doc/ are written by meas/datasheet.py from these runs.
+DATASHEET_DIR     := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+
+datasheet: rtl layout $(VENV)/bin/python
+	$(SIGNOFF) sim signoff/channel.toml transfer drift settle --corner $(DATASHEET_CORNERS) \
+	  -j 6 --out $(DATASHEET_DIR)/run
+	$(SIGNOFF) sim datasheet/datasheet.toml offsets --corner $(DATASHEET_CORNERS) \
+	  -j 3 --out $(DATASHEET_DIR)/offsets
+	$(VENV)/bin/python -m meas.datasheet $(DATASHEET_DIR)/run $(DATASHEET_DIR)/offsets doc

@@ -7,7 +7,7 @@ offsets: trimmed transfer against the sensor offset
 .control
 set wr_singlescale
 set wr_vecnames
-compose offsets values -0.18 -0.15 -0.12 -0.09 -0.06 -0.03 0 0.03 0.06 0.09 0.12 0.15 0.18
+compose offsets start=-0.18 stop=0.18 lin=13
 let index = 0
 let count = length(offsets)
 echo "index voff code" > offsets.dat

@@ -50,6 +50,7 @@ alterparam tswitch = 10u
 alterparam tback = 50u
 reset
 tran 20n 90u
+wrdata settle_wave.txt v(out)
 let up20 = 1e30
 let down20 = 1e30
 meas tran up20 find v(out) at=30.005u

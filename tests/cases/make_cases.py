@@ -119,6 +119,12 @@ def main():
         sweep.append(" ".join(f"{v:.9e}" for v in (ph, out, gate(ph), 0.75, 0.75, out, 3.3, VK)))
     write("operating", "operating_sweep.txt", "\n".join(sweep) + "\n")
 
+    # offsets: -150 mV lost above pH 9, 0 mV at 3 V/V with 0.5 % bow, +150 mV at 2 V/V
+    write("datasheet", "offsets.dat", "index voff code\n0 -0.15 4\n1 0 39\n2 0.15 60\n")
+    write("datasheet", "offsets_0.txt", transfer_table(4.0, 0.0, lost_above=9.0, offset=-0.15))
+    write("datasheet", "offsets_1.txt", transfer_table(3.0, 0.00477))
+    write("datasheet", "offsets_2.txt", transfer_table(2.0, 0.0, offset=0.15))
+
 
 if __name__ == "__main__":
     main()

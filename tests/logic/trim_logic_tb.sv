@@ -15,7 +15,7 @@ module trim_logic_tb;
   localparam real OFFSET_STEP = 0.005;
   localparam int  OFFSETS     = 73;
   localparam real PH_TEST     = 4.0;
-  localparam real RISE_MIN    = 0.4;
+  localparam real RISE_MIN    = 0.15;
   localparam real CLIP_MARGIN = 0.05;
 
   logic       clk       = 1'b0;
@@ -247,6 +247,7 @@ module trim_logic_tb;
       test_rise(rise);
       if (rise < rise_min)
         rise_min = rise;
+      check(rise >= RISE_MIN, $sformatf("offset %.3f V: OUT rises only %.3f V at pH %0.0f", voff, rise, PH_TEST));
       check_port("port");
     end
     voff = 0.0;
@@ -345,7 +346,8 @@ module trim_logic_tb;
 
   // An open site is not found by its code, because the search ends near 63
   // as a valid high-offset site does. It is found by its missing response at
-  // pH 4, and the smallest response of a valid site is printed beside it.
+  // pH 4. The tester's 0.15 V threshold leaves a factor of two to the
+  // smallest rise of a valid site, about 0.31 V at +180 mV.
   task automatic open_site();
     real rise;
 
