@@ -7,7 +7,9 @@ offsets: trimmed transfer against the sensor offset
 .control
 set wr_singlescale
 set wr_vecnames
-compose offsets start=-0.18 stop=0.18 lin=13
+* -180 to +180 mV, finer near zero where the offset window closes
+compose steps values 0 6 12 18 24 30 32 34 35 36 37 38 40 42 48 54 60 66 72
+let offsets = (steps - 36) * 0.005
 let index = 0
 let count = length(offsets)
 echo "index voff code" > offsets.dat
@@ -39,5 +41,7 @@ while index < count
   echo "$&index $&voffnow $&trimcode" >> offsets.dat
   let index = index + 1
 end
+let sensors = index
+print sensors
 .endc
 .end

@@ -45,63 +45,77 @@ The blocks are listed in the following table.
 ## 2 Results
 
 The figures below come from `signoff run signoff/channel.toml` as run by `.ci/run` on a clean
-clone of the circuits and benches before the readout block was drawn, on the schematic netlists with estimated wire loads and the kit's
-junction areas. The model is not built. The readout's own results on its extracted layout are in section 8. Each
-figure's row, limit and corner are in the following table. A row marked open stands in
+clone of the commit that closed the corners and drew the readout (wall time 1928 s on 8
+threads shared with other work). Every channel bench simulates the readout (core and OTA) from
+its extracted layout, with the extracted capacitance and no estimated wire loads inside it. The
+mux, DAC, comparator, pad and level shifters are schematics with estimated wire loads and the
+kit's junction areas. The `operating` rows (`core_c*`, `core_margin`, `nonlinearity_mismatch`)
+come from the core and OTA schematics, because that bench probes devices by name. Each figure's
+row, limit and corner are given in the following table. A row marked open stands in
 `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| gain | transfer.gain_vv | >= 2.7 | V/V | 3.34 | 2.98 | 3.68 | met |
-| sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 176.8 |  |  | met |
-| nonlinearity | transfer.inl_pct | <= 1 | % of span | 0.531 | 2.13 | 2.76 | open |
-| drift | drift.drift_ph | <= 0.5 | pH | 0.236 | 0.31 | 0.191 | met |
-| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.236 | 0.31 | 0.191 | missed, stretch |
-| settling | settle.err_ph | <= 0.02 | pH | 4.5e-04 | 6.3e-04 | 1.3e-04 | met |
-| power | power.power_mw | <= 0.5 | mW | 0.479 |  |  | met |
-| function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.022 |  |  | met |
-| function | channel.trim_err_ph | <= 0.2 | pH | 0.022 | 0.068 | 0.02 | met |
-| stability | loop.pm_deg | >= 45 | deg | 83.4 | 84.02 | 81.91 | met |
-| stability_gain_margin | loop.gm_db | >= 10 | dB | 25.75 | 25.81 | 23.86 | met |
-| gain_offset_low | transfer.gain_m150_vv | >= 2.7 | V/V | 7.37 | 8.09 | 6.28 | met |
-| gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.79 | 1.42 | 2.22 | open |
-| nonlinearity_offset_low | transfer.inl_m150_pct | <= 1 | % of span | 26.02 | 30.52 | 18.94 | open |
-| nonlinearity_offset_high | transfer.inl_p150_pct | <= 1 | % of span | 12.81 | 16.95 | 8.9 | open |
-| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.303 | 0.481 | 0.145 | met |
-| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.383 | 0.481 | 0.308 | met |
-| trim_range_low | range.range_lo_mv | <= -180 | mV | -236.3 | -207.9 | -280.4 | met |
-| trim_range_high | range.range_hi_mv | >= 180 | mV | 402.7 | 294.3 | >= 600 | met |
-| gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.31 | 2.99 | 3.64 | met |
-| nonlinearity_vbias | transfer.inl_pct | <= 1 | % of span | 0.713 | 2.05 | 3.14 | open |
-| drift_vbias | drift.drift_ph | <= 0.5 | pH | 0.241 | 0.311 | 0.198 | met |
-| trim_range_low_vbias | range.range_lo_mv | <= -180 | mV | -225.4 | -197.2 | -269.5 | met |
-| trim_range_high_vbias | range.range_hi_mv | >= 180 | mV | 335.3 | 252.6 | 536.1 | met |
-| mux_on_resistance | mux.ron_ohm | <= 500 | ohm | 151.4 | 167.3 | 156.4 | met |
-| mux_leakage | mux.leak_na | <= 1 | nA | 0.068 | 0.014 | 0.422 | met |
-| mux_break_before_make | mux.gap_ns | >= 0 | ns | 0.294 | 0.474 | 0.191 | met |
-| dac_dnl | dac.dnl_lsb | <= 0.25 | LSB | 2.0e-08 | 1.2e-05 | 2.2e-08 | met |
-| comp_decision | comp.decision_ns | <= 200 | ns | 19.99 | 21.81 | 20.02 | met |
-| comp_idle | comp.idle_na | <= 10 | nA | 0.342 | 0.307 | 0.872 | met |
-| comp_kickback | comp.kickback_us | <= 2 | us | 0.81 | 0.968 | 0.669 | met |
-| pad_leakage | esd.leak_hot_na | <= 1 | nA | 0.173 | 0.088 | 0.494 | met |
-| shifter_delay | shifter.delay_rise_ns | <= 50 | ns | 1.73 | 2.43 | 1.14 | met |
-| shifter_delay_fall | shifter.delay_fall_ns | <= 50 | ns | 8.41 | 9.79 | 7.6 | met |
-| trim_error | trim_model.err_ph | <= 0.2 |  |  |  |  | open, not built |
-| model_agreement | model.gain_err_pct | <= 3 |  |  |  |  | open, not built |
+| gain | transfer.gain_vv | >= 2.7 | V/V | 3.25 | 3.03 | 3.31 | met |
+| sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 172.0 |  |  | met |
+| nonlinearity | transfer.inl_pct | <= 1.0 | % of span | 0.786 | 0.567 | 0.435 | met |
+| trim_error | trim_model.err_ph | <= 0.2 | pH |  |  |  | open, not built |
+| trim_error_stretch | trim_model.err_ph | <= 0.12 | pH |  |  |  | not measured |
+| pretrim_error | trim_model.pretrim_ph | printed | pH |  |  |  | not measured |
+| drift | drift.drift_ph | <= 0.5 | pH | 0.088 | 0.107 | 0.0741 | met |
+| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.088 | 0.107 | 0.0741 | stretch, met |
+| settling | settle.err_ph | <= 0.02 | pH | 0 | 1.4e-04 | 0 | met |
+| power | power.power_mw | <= 0.5 | mW | 0.474 |  |  | met |
+| function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.0622 |  |  | met |
+| function | channel.trim_err_ph | <= 0.2 | pH | 0.0622 | 5.7e-03 | 0.0283 | met |
+| stability | loop.pm_deg | >= 45 | deg | 73.1 | 76.25 | 66.96 | met |
+| stability_gain_margin | loop.gm_db | >= 10 | dB | 15.65 | 16.4 | 15.02 | met |
+| model_agreement | model.gain_err_pct | <= 3 | % |  |  |  | open, not built |
 | logic_bench | logic.failures | <= 0 |  |  |  |  | open, not built |
 | logic_reset | reset.unknowns | <= 0 |  |  |  |  | open, not built |
 | flow_violations | flow.violations | <= 0 |  |  |  |  | open, not built |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 |  |  |  |  | open, not built |
-| flow_hold_slack | flow.hold_slack_ns | >= 0 |  |  |  |  | open, not built |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | ns |  |  |  | open, not built |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 | ns |  |  |  | open, not built |
+| core_c | operating.c_pct | >= 12 and <= 18 | % of site current | 17.3 | 14.6 | 15.51 | met |
+| core_margin | operating.margin_mv | >= 50 | mV | 258.4 | 357.6 | 57.34 | met |
+| core_c_vbias | operating.c_pct | >= 12 and <= 18 | % of site current | 14.36 to 16.54 | 13.85 to 15.37 | 16.09 to 17.73 | met |
+| core_c_mismatch | operating.c_pct | >= 12 and <= 18 | % of site current | 11.65 to 18.29 |  |  | open |
+| nonlinearity_mismatch | operating.inl_pct | <= 1.0 | % of span | 1.05 |  |  | open |
+| gain_offset_low | transfer.gain_m150_vv | >= 2.7 | V/V | 0 | 0 | 0 | open |
+| gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.7 | 1.4 | 2.08 | open |
+| nonlinearity_offset_low | transfer.inl_m150_pct | <= 1.0 | % of span | 100.0 | 100.0 | 100.0 | open |
+| nonlinearity_offset_high | transfer.inl_p150_pct | <= 1.0 | % of span | 12.93 | 16.51 | 9.55 | open |
+| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.0419 | 0.0263 | 0.046 | met |
+| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.0211 | 0.0435 | 0.0272 | met |
+| trim_range_low | range.range_lo_mv | <= -180 | mV | -200.8 | -196.0 | -211.9 | met |
+| trim_range_high | range.range_hi_mv | >= 180 | mV | 244.3 | 368.9 | 222.9 | met |
+| trim_half_lsb | transfer.half_lsb_p150_ph | <= 0.1 | pH | 0.114 |  |  | open |
+| gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.17 | 3.01 | 3.33 | met |
+| nonlinearity_vbias | transfer.inl_pct | <= 1.0 | % of span | 0.632 | 0.689 | 0.855 | met |
+| drift_vbias | drift.drift_ph | <= 0.5 | pH | 0.0905 | 0.109 | 0.0766 | met |
+| trim_range_low_vbias | range.range_lo_mv | <= -180 | mV | -193.1 | -188.4 | -204.2 | met |
+| trim_range_high_vbias | range.range_hi_mv | >= 180 | mV | 234.5 | 302.0 | 218.0 | met |
+| mux_on_resistance | mux.ron_ohm | <= 500 | ohm | 151.4 | 167.3 | 156.4 | met |
+| mux_leakage | mux.leak_na | <= 1 | nA | 0.0684 | 0.0143 | 0.422 | met |
+| mux_break_before_make | mux.gap_ns | >= 0 | ns | 0.294 | 0.453 | 0.191 | met |
+| dac_dnl | dac.dnl_lsb | <= 0.25 | LSB | 0.108 |  |  | met |
+| dac_unit_sigma | dac.unit_pct | <= 1.0 | % | 0.504 |  |  | met |
+| comp_decision | comp.decision_ns | <= 200 | ns | 19.99 | 21.81 | 20.02 | met |
+| comp_offset | comp.offset_mv | <= 1.5 | mV | 0.898 |  |  | met |
+| comp_dynamic_offset | comp_drive.dynamic_offset_mv | >= -0.75 and <= 0.75 | mV | 0.0195 | 0.0195 | 0.0586 | met |
+| comp_idle | comp.idle_na | <= 10 | nA | 0.342 | 0.307 | 0.872 | met |
+| comp_kickback | comp.kickback_us | <= 2 | us | 0.81 | 0.968 | 0.669 | met |
+| pad_leakage | esd.leak_hot_na | <= 1 | nA | 0.173 | 0.0877 | 0.494 | met |
+| shifter_delay | shifter.delay_rise_ns | <= 50 | ns | 1.73 | 2.43 | 1.14 | met |
+| shifter_delay_fall | shifter.delay_fall_ns | <= 50 | ns | 8.41 | 9.79 | 7.6 | met |
 
-The VBIAS rows (`*_vbias`) repeat transfer, drift and range at 1.881 and 1.919 V and give the
-worse of the two. A range of ">= 600" means that OUT at code 63 stays above V7 even with the
-site off over the whole offset sweep, so the trim never clips on that side. Rows from
-`mux_on_resistance` on are the blocks' own budgets. The comparator offset and the DAC
-mismatch were run outside CI with ten samples (`doc/design_notes.rst`, section 2).
-The offset-sensor rows are the project's own. Their gain and nonlinearity are open, because
-the trim restores the pH-7 output of an offset sensor but not its ISFET operating point (see
-`doc/design_review.rst`, case S1).
+A row with a range gives the least and greatest value at that corner, over the VBIAS ends
+(`*_vbias`, 1.98 and 2.02 V) or over the mismatch samples. Sampled rows (`*_mismatch`,
+`dac_*`, `comp_offset`) run at tt only, with fixed seeds. Rows from `core_c` on are the
+project's own. The gain and nonlinearity of trimmed offset sensors are out of reach in this
+topology (`doc/design_review.rst`, finding L7), and the datasheet gives them against the
+offset. The readout's own configuration, `signoff/readout.toml`, checks DRC, LVS and the
+extracted readout's gain alone (section 8).
 
 ## 3 Ports
 
@@ -183,7 +197,7 @@ spacing on Metal1 to Metal5 and TopMetal2. It prints its figures and fails on an
 ranges, outside CI (`doc/crossings.rst`).
 
 `.ci/run` calls `make test` with an empty HOME after checking the tools. Its wall time on
-this machine (8 threads) was 581 s, on a clean clone.
+this machine was 1928 s on a clean clone, with 8 threads shared with other work.
 
 ## 6 Open items
 
