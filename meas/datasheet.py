@@ -174,7 +174,7 @@ def plot_settle(waves, outdir):
         axes.plot([t * 1e6 for t in table["time"]], table["v(out)"], label=corner)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("OUT (V)")
-    axes.set_title("Site switch pH 10 to pH 4 at 10 us and back at 50 us, 10 pF", fontsize=9)
+    axes.set_title("Site switch from pH 4 to pH 10 at 10 us and back at 50 us, 10 pF", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     _save(plt, figure, outdir, "datasheet_settle.png")
