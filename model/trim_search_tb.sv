@@ -9,7 +9,7 @@ module trim_search_tb;
   localparam int  TIMEOUT  = 400;
   localparam int  MID_CODE = 32;
 
-  // trim logic ports, the serial port idle
+  // trim logic ports
   logic       clk     = 1'b0;
   logic       rst_n   = 1'b0;
   logic       trim_go = 1'b0;
@@ -18,6 +18,9 @@ module trim_search_tb;
   logic       cmp_ck;
   logic       done;
   logic       clip;
+
+  // The serial code port is held idle (LOAD_N high). Through .* these reach
+  // trim_ctrl once it has the port, and stay unconnected before that.
   logic       sck     = 1'b0;
   logic       sdi     = 1'b0;
   logic       load_n  = 1'b1;
