@@ -10,7 +10,10 @@ surface potential is amplified by the ratio of the two transconductances, about 
 typical, instead of the Nernst-limited unity gain of a constant-current readout. A 6-bit
 current DAC on NODE trims out the sensor's threshold offset in production. The trim logic
 binary-searches the code against a target voltage on a tester pin through a clocked
-comparator.
+comparator, and a serial port reads the code back and restores it at power-up. A real-number
+SystemVerilog model of the channel, fitted to block benches at each corner, carries the
+records that are too long for transistors (the trim error under mismatch, the logic bench).
+The datasheet is `doc/datasheet.rst`.
 
 Every analog block is hand-written SPICE on 3.3 V `sg13_hv` devices with the kit's resistors
 and capacitors, and the trim logic is synthesisable SystemVerilog.
@@ -24,7 +27,7 @@ and capacitors, and the trim logic is synthesisable SystemVerilog.
                                            +-- ota in-, in+ = VDSREF
  ota out = OUTI -- rsil --+-- OUT pad (hv MOS clamps, 10 pF load)
  OUTI, TGT -> comp <- CMP_CK ; comp -> CMP_Q
- trim_ctrl (VDDD): TRIM_GO, CMP_Q -> D[5:0], CMP_CK, DONE, CLIP
+ trim_ctrl (VDDD): TRIM_GO, CMP_Q, SCK, SDI, LOAD_N -> D[5:0], CMP_CK, DONE, CLIP, SDO
 ```
 
 The blocks are listed in the following table.
@@ -40,7 +43,8 @@ The blocks are listed in the following table.
 | esd_out | `cells/esd_out.sp` | rsil series resistor (500 ohm) and hv MOS clamps at the pad |
 | ls_up | `cells/ls_up.sp` | VDDD to VDD level shifter |
 | channel | `cells/channel.sp` | top cell, with estimated wire loads |
-| trim_ctrl | `rtl/trim_ctrl.sv` | SAR trim logic on VDDD |
+| trim_ctrl | `rtl/trim_ctrl.sv` | SAR trim logic on VDDD with the serial code port |
+| ph_channel | `model/ph_channel.sv` | real-number model of the channel, parameters from block benches |
 
 ## 2 Results
 
@@ -132,6 +136,9 @@ The ports of the top cell `channel` are given in the following table.
 | TGT | analog input | 1.0 to 2.5 V | tester target, test mode only |
 | SEL[1:0], D[5:0], CMP_CK | logic input | VDDD levels | shifted up inside each block |
 | CMP_Q | logic output | VDDD levels | high when OUTI is above TGT |
+| CLK, RST_N, TRIM_GO | logic input | VDDD levels | 1 MHz clock, reset, search request of trim_ctrl |
+| DONE, CLIP | logic output | VDDD levels | search finished, search ended at code 0 or 63 |
+| SCK, SDI, LOAD_N, SDO | logic | VDDD levels | serial code port of trim_ctrl, SCK at most CLK/4 |
 
 VBIAS must lie within 1 % of 2.00 V, both during the trim and in use. VDSREF, VRG, VK, VH and
 the DAC reference are taps or copies of it. The VGP copy has its source on VBIAS and M2 has its
@@ -145,7 +152,10 @@ The trim runs at 27 C and 3.3 V with VREF at the pH-7 equivalent of the sensor b
 (0.945 V) and site 0 selected. The tester applies VBIAS = 2.00 V and TGT = V7 + 9 mV (half an output
 LSB of the nominal site), where V7 = 2.00 V, releases reset, holds TRIM_GO high for at least two periods of the 1 MHz clock and waits
 for DONE (about 200 us). The result is the largest code with OUTI below TGT. It is held on
-D[5:0], and CLIP is asserted when the search ended at code 0 or 63.
+D[5:0], and CLIP is asserted when the search ended at code 0 or 63. The tester then checks
+that OUT rises by at least 0.15 V at the pH-4 buffer, which finds an open site, and reads the
+code over the serial port. The datasheet gives the sequence step by step, with the port's
+timing (`doc/datasheet.rst`, section 5).
 
 ## 5 Using the project
 
@@ -159,6 +169,7 @@ signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pend
 | ngspice 45 with the ivlng library | benches, trim logic in d_cosim |
 | Icarus Verilog 13 | trim logic image and its testbench |
 | Yosys with read_slang | synthesis check of the trim logic |
+| OpenROAD-flow-scripts in FLOW_HOME, KLayout | the trim logic through the kit's stock flow (`flow/run.sh`) |
 | Python 3 with the klayout module | bench figures (`meas/`), the readout layout, the kit-rule script and their tests |
 | IHP SG13G2 PDK under PDK_ROOT | device models, PCells, DRC and LVS decks |
 
@@ -194,7 +205,9 @@ two of the kit's rules on it with the project's own script (`layout/kit_rules.py
 of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the wide-metal
 spacing on Metal1 to Metal5 and TopMetal2. It prints its figures and fails on any violation.
 `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges, outside CI (`doc/crossings.rst`).
+ranges, outside CI (`doc/crossings.rst`). `make datasheet` runs the transfer, drift, settle
+and sensor-offset benches at tt, ss_cold and ff_hot, outside CI, and writes the datasheet's
+curves into `doc/` (generator `meas/datasheet.py`).
 
 `.ci/run` calls `make test` with an empty HOME after checking the tools. Its wall time on
 this machine was 1928 s on a clean clone, with 8 threads shared with other work.
@@ -208,6 +221,7 @@ this machine was 1928 s on a clean clone, with 8 threads shared with other work.
 
 | Document | Content |
 |---|---|
+| `doc/datasheet.rst` | description, ports, operating conditions, electrical characteristics, tester sequence, sensor offset, curves (`make datasheet`) |
 | `doc/design_review.rst` | review findings of the plan, their fixes and the benches that cover them |
 | `doc/design_notes.rst` | how C is held over the corners, the DAC reference and range, the OTA offset, branch currents, design failures with cause and fix |
 | `doc/crossings.rst` | each block's shortest bench at the crossings of the specification's ranges (`make crossings`, outside CI) |
