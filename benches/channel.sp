@@ -6,7 +6,7 @@ channel: whole channel trims itself from a supply ramp, then reads its sites
 .include isfet.sp
 .include trim_logic.sp
 
-.param vbias_v=2.0 vref_v=0.945 v7=2.0 halflsb=0.009
+.param vbias_v=2.0 vref_v=0.945 v7=2.0 halflsb=0.009 voff=0
 
 * supplies ramp together
 vdd    vdd   0     pwl(0 0 10u {vdd})
@@ -16,7 +16,7 @@ rbs    vbsrc vbias 100
 
 * sites at pH 7, 6.5, 7.5 and 4
 vref   vref  0     {vref_v}
-voff   voff  0     0
+voff   voff  0     {voff}
 vph0   ph0   0     7
 vph1   ph1   0     6.5
 vph2   ph2   0     7.5

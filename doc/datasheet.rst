@@ -116,7 +116,7 @@ reference electrode of the sensor and is not a port of the IP.
      - serial code port output, MSB first
 
 D[5:0] and CMP_CK run from trim_ctrl to the DAC and the comparator inside the
-IP. After reset D holds code 32 and every output is low.
+IP. After reset D holds code 32 and every other output is low.
 
 3 Operating conditions
 ======================
@@ -149,8 +149,8 @@ The channel meets section 4 under the conditions in the following table.
      - 1 MHz
      -
    * - SCK
-     - at most 250 kHz
-     - at most CLK/4
+     - at most 166 kHz
+     - high for at least 4 and low for at least 2 CLK periods
    * - Sensor offset
      - -180 to +180 mV
      - trim range, see section 6 for the figures against offset
@@ -262,14 +262,14 @@ fixed-seed mismatch at tt.
      - channel
    * - pH-7 error after trim, 30 samples, offsets -150, 0, +150 mV (pH)
      - <= 0.2
-     - TRIM_ERR
+     - 0.127
      -
      -
      - model
      - trim_model
    * - pH-7 error before trim, mid code (pH)
      - reported
-     - PRETRIM
+     - 17.7
      -
      -
      - model
@@ -335,7 +335,20 @@ The half LSB of the trimmed +150 mV site and the nonlinearity under mismatch
 are above their limits. They stand in the pending list of the project with
 their reasons. The trim logic passes its self-checking bench around the model
 (0 failures in 22770 checks), its reset test in Icarus (0 unknown outputs) and
-the OpenROAD flow (FLOW_FIGURES).
+the kit's stock OpenROAD flow at its slow and fast corners with a 5 % derate
+(0 violations, setup slack 798 ns, hold slack 0.117 ns, from ``signoff sim
+signoff/channel.toml flow``).
+
+The trim error comes from the ``trim_model`` bench. For each of 30 fixed-seed
+mismatch samples it simulates the DAC weights and pedestal fed from the
+extracted readout's own reference, the comparator's static offset and its
+dynamic offset with the readout driving OUTI, and the site, M1 and M2 currents,
+fits the model to them and runs trim_ctrl's search on the model for sensor
+offsets of -150, 0 and +150 mV. The error is taken at each site's own slope at
+pH 7. The worst sample gives 0.127 pH at +150 mV, above the 0.12 pH stretch
+row. Before trim (code 32), the +150 mV sensor is held by the keeper with M2
+off, so OUT sits near 0.39 V and the reported error is about 17 pH. The
+nominal sensor reads about 1.2 pH off at code 32.
 
 5 Tester sequence
 =================
@@ -371,8 +384,9 @@ code over the serial port.
 
 The port uses a 6-bit shift register of its own, so D and OUT do not move
 while it shifts. It works only while the search is idle, and TRIM_GO is ignored
-while LOAD_N is low. The port is sampled on CLK, so its timing is given in CLK
-periods (1 us at 1 MHz) in the following table.
+while LOAD_N is low. A LOAD_N frame that began during a search leaves D alone
+when LOAD_N rises. The pins pass through two-stage synchronisers on CLK, so
+the timing is given in CLK periods (1 us at 1 MHz) in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -382,22 +396,23 @@ periods (1 us at 1 MHz) in the following table.
      - Action
      - Timing
    * - LOAD_N falls
-     - shift register takes D, SDO shows D[5]
-     - first SCK rising edge at least 4 periods later
+     - shift register takes D, SDO shows D[5] within 3 periods
+     - first SCK rising edge at least 5 periods later
    * - SCK rises
-     - register shifts left, SDI enters at bit 0
-     - SCK high and low at least 2 periods each
-   * - SDO
-     - next bit, MSB first
-     - valid 3 periods after a rising SCK edge
+     - register shifts left, SDI enters at bit 0, SDO shows the next bit within 3 periods
+     - SCK high at least 4 periods, low at least 2
+   * - SCK low
+     - tester reads SDO and sets SDI
+     - SDI stable from the falling edge to the next rising edge
    * - LOAD_N rises
      - D takes the shift register
-     - at least 2 periods after the last SCK edge
+     - at least 2 periods after the last falling SCK edge
 
-To read the code, take LOAD_N low, read SDO before each of six rising SCK
-edges and drive SDI with the bit just read, then take LOAD_N high. D is
-rewritten with its own value. To load a code, shift its six bits in on SDI,
-MSB first, and take LOAD_N high.
+To read the code, take LOAD_N low and give six SCK pulses. While SCK is low,
+read SDO and drive SDI with the bit just read, then take LOAD_N high. D is
+rewritten with its own value, so it never moves. To load a code, shift its
+six bits in on SDI, MSB first, and take LOAD_N high. The logic bench runs
+both with exactly this timing.
 
 6 Sensor offset
 ===============

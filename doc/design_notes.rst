@@ -282,3 +282,31 @@ Growing 20 um circles around thousands of ties took 5.5 minutes on a large kit
 example. Octagons just inside and outside the circle now settle most of the N+
 area by plain sizing, and only the rest is tested against circles. Small
 cells take under a second.
+
+5.16 Open-site threshold
+------------------------
+
+The plan's tester rule asked for OUT to rise by 0.4 V at the pH-4 buffer after
+the trim, so that an open site would be rejected. The logic bench on the model
+showed that a valid trimmed +180 mV site rises only 0.31 V at tt, because its
+gain falls to about 1.5 V/V, so the rule would have rejected good parts from
+about +100 mV of offset. The threshold is now 0.15 V, and the logic bench
+checks that every offset from -180 to +180 mV rises by at least that much and
+the open site does not.
+
+5.17 Negative values in a compose list
+--------------------------------------
+
+The first offsets bench gave its offset list to ``compose ... values`` with
+negative numbers, which ngspice reads as one subtraction, so the sweep held
+one sensor at -630 mV and lost the negative half. The list is now built from
+non-negative steps and shifted with ``let``.
+
+5.18 Port timing at the synchronisers
+-------------------------------------
+
+A reading of the port timing found that a tester echoing SDO into SDI with the
+first SCK edge 2 CLK periods after LOAD_N would read a stale bit, because the
+register takes D only after the synchronisers. The datasheet now gives 5
+periods before the first edge, SCK high for 4 periods and low for 2, with SDO
+read while SCK is low, and the logic bench reads back with that timing.

@@ -7,7 +7,8 @@ module trim_logic_tb;
 
   localparam int  N_SETTLE    = 30;
   localparam real PERIOD      = 1000.0;
-  localparam real SCK_HALF    = 2 * PERIOD;
+  localparam real SCK_HIGH    = 4 * PERIOD;
+  localparam real SCK_LOW     = 2 * PERIOD;
   localparam int  TIMEOUT     = 6 * (N_SETTLE + 3) + 40;
   localparam real V7          = 2.00;
   localparam real TGT_TRIM    = V7 + 9e-3;
@@ -133,29 +134,38 @@ module trim_logic_tb;
   endtask
 
   // SCK at CLK/4, SDI changed while SCK is low, SDO read before each rising edge
+  // port timing of the datasheet's tester sequence
   task automatic select();
     #(PERIOD + 163) load_n = 1'b0;
-    #(SCK_HALF);
+    #(5 * PERIOD);
   endtask
 
-  task automatic shift_bits(input logic [5:0] written, output logic [5:0] read);
+  // SDO is read and SDI set while SCK is low. A read-back echoes each bit
+  // read on SDO into SDI, so D is rewritten with its own code.
+  task automatic shift_bits(input logic [5:0] written, input bit echo, output logic [5:0] read);
     for (int k = 5; k >= 0; k--) begin
-      sdi = written[k];
-      #(SCK_HALF) read[k] = sdo;
-      sck = 1'b1;
-      #(SCK_HALF) sck = 1'b0;
+      read[k] = sdo;
+      sdi     = echo ? sdo : written[k];
+      #(SCK_LOW) sck = 1'b1;
+      #(SCK_HIGH) sck = 1'b0;
     end
   endtask
 
   task automatic deselect();
-    #(SCK_HALF) load_n = 1'b1;
+    #(SCK_LOW) load_n = 1'b1;
     repeat (4) @(posedge clk);
     #1;
   endtask
 
   task automatic transfer(input logic [5:0] written, output logic [5:0] read);
     select();
-    shift_bits(written, read);
+    shift_bits(written, 1'b0, read);
+    deselect();
+  endtask
+
+  task automatic read_back(output logic [5:0] read);
+    select();
+    shift_bits('0, 1'b1, read);
     deselect();
   endtask
 
@@ -212,7 +222,7 @@ module trim_logic_tb;
 
     d_moves   = 0;
     out_moves = 0;
-    transfer(code, read);
+    read_back(read);
     check(read === code, $sformatf("%s: read %0d, code %0d", label, read, code));
     check(d_moves == 0 && out_moves == 0,
           $sformatf("%s: d moved %0d and OUT %0d times during read-back", label, d_moves, out_moves));
@@ -221,7 +231,7 @@ module trim_logic_tb;
     level(int'(other), expected);
     d_moves = 0;
     select();
-    shift_bits(other, read);
+    shift_bits(other, 1'b0, read);
     check(d_moves == 0 && d === code, $sformatf("%s: d=%0d while loading %0d", label, d, other));
     deselect();
     check(d === other && out == expected,
@@ -300,7 +310,7 @@ module trim_logic_tb;
     repeat (2 * (N_SETTLE + 3)) @(posedge clk);
     check(strobes == 0 && d === held && done === was_done,
           $sformatf("trim_go during a load: %0d strobes, d=%0d done=%b", strobes, d, done));
-    shift_bits(6'd11, read);
+    shift_bits(6'd11, 1'b0, read);
     deselect();
     repeat (2 * (N_SETTLE + 3)) @(posedge clk);
     check(strobes == 0 && d === 6'd11,
@@ -314,8 +324,8 @@ module trim_logic_tb;
     wait_done();
     check_search("load during a search");
     held = d;
-    transfer(held, read);
-    check(read === held, $sformatf("load during a search: read %0d, code %0d", read, held));
+    read_back(read);
+    check(read === held && d === held, $sformatf("load during a search: read %0d, code %0d", read, held));
 
     // load_n falling in a search and rising after it
     strobes = 0;

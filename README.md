@@ -138,7 +138,7 @@ The ports of the top cell `channel` are given in the following table.
 | CMP_Q | logic output | VDDD levels | high when OUTI is above TGT |
 | CLK, RST_N, TRIM_GO | logic input | VDDD levels | 1 MHz clock, reset, search request of trim_ctrl |
 | DONE, CLIP | logic output | VDDD levels | search finished, search ended at code 0 or 63 |
-| SCK, SDI, LOAD_N, SDO | logic | VDDD levels | serial code port of trim_ctrl, SCK at most CLK/4 |
+| SCK, SDI, LOAD_N, SDO | logic | VDDD levels | serial code port of trim_ctrl, timing in the datasheet, section 5.1 |
 
 VBIAS must lie within 1 % of 2.00 V, both during the trim and in use. VDSREF, VRG, VK, VH and
 the DAC reference are taps or copies of it. The VGP copy has its source on VBIAS and M2 has its
