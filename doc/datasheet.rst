@@ -260,6 +260,13 @@ fixed-seed mismatch at tt.
      - 0.028
      - extracted, trim logic in Icarus
      - channel
+   * - Whole channel as above with -150 and +150 mV sensors (pH)
+     - <= 0.2
+     - 0.042
+     -
+     -
+     - extracted, trim logic in Icarus
+     - channel
    * - pH-7 error after trim, 30 samples, offsets -150, 0, +150 mV (pH)
      - <= 0.2
      - 0.127
