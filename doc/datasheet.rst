@@ -344,7 +344,9 @@ their reasons. The trim logic passes its self-checking bench around the model
 (0 failures in 22770 checks), its reset test in Icarus (0 unknown outputs) and
 the kit's stock OpenROAD flow at its slow and fast corners with a 5 % derate
 (0 violations, setup slack 798 ns, hold slack 0.117 ns, from ``signoff sim
-signoff/channel.toml flow``).
+signoff/channel.toml flow``). The flow's KLayout DRC of the routed block leaves
+out the kit's global density rules, which apply to the filled chip. With them
+the block alone gives 15 density markers, or 13 with the flow's fill.
 
 The trim error comes from the ``trim_model`` bench. For each of 30 fixed-seed
 mismatch samples it simulates the DAC weights and pedestal fed from the
