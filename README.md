@@ -49,77 +49,82 @@ The blocks are listed in the following table.
 ## 2 Results
 
 The figures below come from `signoff run signoff/channel.toml` as run by `.ci/run` on a clean
-clone of the commit that closed the corners and drew the readout (wall time 1928 s on 8
-threads shared with other work). Every channel bench simulates the readout (core and OTA) from
-its extracted layout, with the extracted capacitance and no estimated wire loads inside it. The
-mux, DAC, comparator, pad and level shifters are schematics with estimated wire loads and the
-kit's junction areas. The `operating` rows (`core_c*`, `core_margin`, `nonlinearity_mismatch`)
-come from the core and OTA schematics, because that bench probes devices by name. Each figure's
-row, limit and corner are given in the following table. A row marked open stands in
-`signoff/pending` with its reason.
+clone of the commit that added the datasheet (wall time 1554 s on 8 threads shared with other
+work). Every channel bench simulates the readout (core and OTA) from its extracted layout, with
+the extracted capacitance and no estimated wire loads inside it. The mux, DAC, comparator, pad
+and level shifters are schematics with estimated wire loads and the kit's junction areas. The
+`operating` rows (`core_c*`, `core_margin`, `nonlinearity_mismatch`) come from the core and OTA
+schematics, because that bench probes devices by name. The `trim_model` rows come from the
+model fed by the DAC and comparator schematics with mismatch, the `model` row from the model
+against the channel on the extracted readout, and the `logic`, `reset` and `flow` rows from the
+trim logic alone. Each figure's row, limit and corner are given in the following table. A row
+marked open stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| gain | transfer.gain_vv | >= 2.7 | V/V | 3.25 | 3.03 | 3.31 | met |
-| sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 172.0 |  |  | met |
-| nonlinearity | transfer.inl_pct | <= 1.0 | % of span | 0.786 | 0.567 | 0.435 | met |
-| trim_error | trim_model.err_ph | <= 0.2 | pH |  |  |  | open, not built |
-| trim_error_stretch | trim_model.err_ph | <= 0.12 | pH |  |  |  | not measured |
-| pretrim_error | trim_model.pretrim_ph | printed | pH |  |  |  | not measured |
-| drift | drift.drift_ph | <= 0.5 | pH | 0.088 | 0.107 | 0.0741 | met |
-| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.088 | 0.107 | 0.0741 | stretch, met |
-| settling | settle.err_ph | <= 0.02 | pH | 0 | 1.4e-04 | 0 | met |
-| power | power.power_mw | <= 0.5 | mW | 0.474 |  |  | met |
-| function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.0622 |  |  | met |
-| function | channel.trim_err_ph | <= 0.2 | pH | 0.0622 | 5.7e-03 | 0.0283 | met |
+| gain | transfer.gain_vv | >= 2.7 | V/V | 3.246 | 3.033 | 3.315 | met |
+| sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 172 |  |  | met |
+| nonlinearity | transfer.inl_pct | <= 1.0 | % of span | 0.7856 | 0.567 | 0.4354 | met |
+| trim_error | trim_model.err_ph | <= 0.2 | pH | 0.1274 |  |  | met |
+| trim_error_stretch | trim_model.err_ph | <= 0.12 | pH | 0.1274 |  |  | stretch, missed |
+| pretrim_error | trim_model.pretrim_ph | printed | pH | 17.75 |  |  | stretch, reported |
+| drift | drift.drift_ph | <= 0.5 | pH | 0.088 | 0.1068 | 0.07415 | met |
+| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.088 | 0.1068 | 0.07415 | stretch, met |
+| settling | settle.err_ph | <= 0.02 | pH | 0 | 0.0001367 | 0 | met |
+| power | power.power_mw | <= 0.5 | mW | 0.4739 |  |  | met |
+| function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.06224 |  |  | met |
+| function | channel.trim_err_ph | <= 0.2 | pH | 0.06224 | 0.005664 | 0.02827 | met |
 | stability | loop.pm_deg | >= 45 | deg | 73.1 | 76.25 | 66.96 | met |
 | stability_gain_margin | loop.gm_db | >= 10 | dB | 15.65 | 16.4 | 15.02 | met |
-| model_agreement | model.gain_err_pct | <= 3 | % |  |  |  | open, not built |
-| logic_bench | logic.failures | <= 0 |  |  |  |  | open, not built |
-| logic_reset | reset.unknowns | <= 0 |  |  |  |  | open, not built |
-| flow_violations | flow.violations | <= 0 |  |  |  |  | open, not built |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 | ns |  |  |  | open, not built |
-| flow_hold_slack | flow.hold_slack_ns | >= 0 | ns |  |  |  | open, not built |
+| model_agreement | model.gain_err_pct | <= 3 | % | 0.1582 | 0.1599 | 0.1027 | met |
+| logic_bench | logic.failures | <= 0 |  | 0 |  |  | met |
+| logic_reset | reset.unknowns | <= 0 |  | 0 |  |  | met |
+| flow_violations | flow.violations | <= 0 |  | 0 |  |  | met |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | ns | 798.2 |  |  | met |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 | ns | 0.1171 |  |  | met |
 | core_c | operating.c_pct | >= 12 and <= 18 | % of site current | 17.3 | 14.6 | 15.51 | met |
 | core_margin | operating.margin_mv | >= 50 | mV | 258.4 | 357.6 | 57.34 | met |
 | core_c_vbias | operating.c_pct | >= 12 and <= 18 | % of site current | 14.36 to 16.54 | 13.85 to 15.37 | 16.09 to 17.73 | met |
 | core_c_mismatch | operating.c_pct | >= 12 and <= 18 | % of site current | 11.65 to 18.29 |  |  | open |
-| nonlinearity_mismatch | operating.inl_pct | <= 1.0 | % of span | 1.05 |  |  | open |
+| nonlinearity_mismatch | operating.inl_pct | <= 1.0 | % of span | 1.049 |  |  | open |
 | gain_offset_low | transfer.gain_m150_vv | >= 2.7 | V/V | 0 | 0 | 0 | open |
-| gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.7 | 1.4 | 2.08 | open |
-| nonlinearity_offset_low | transfer.inl_m150_pct | <= 1.0 | % of span | 100.0 | 100.0 | 100.0 | open |
-| nonlinearity_offset_high | transfer.inl_p150_pct | <= 1.0 | % of span | 12.93 | 16.51 | 9.55 | open |
-| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.0419 | 0.0263 | 0.046 | met |
-| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.0211 | 0.0435 | 0.0272 | met |
-| trim_range_low | range.range_lo_mv | <= -180 | mV | -200.8 | -196.0 | -211.9 | met |
+| gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.704 | 1.4 | 2.075 | open |
+| nonlinearity_offset_low | transfer.inl_m150_pct | <= 1.0 | % of span | 100 | 100 | 100 | open |
+| nonlinearity_offset_high | transfer.inl_p150_pct | <= 1.0 | % of span | 12.93 | 16.51 | 9.546 | open |
+| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.04191 | 0.0263 | 0.04604 | met |
+| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.0211 | 0.04352 | 0.0272 | met |
+| function_offset | channel.trim_err_ph | <= 0.2 | pH | 0.04248 |  |  | met |
+| trim_range_low | range.range_lo_mv | <= -180 | mV | -200.8 | -196 | -211.9 | met |
 | trim_range_high | range.range_hi_mv | >= 180 | mV | 244.3 | 368.9 | 222.9 | met |
-| trim_half_lsb | transfer.half_lsb_p150_ph | <= 0.1 | pH | 0.114 |  |  | open |
-| gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.17 | 3.01 | 3.33 | met |
-| nonlinearity_vbias | transfer.inl_pct | <= 1.0 | % of span | 0.632 | 0.689 | 0.855 | met |
-| drift_vbias | drift.drift_ph | <= 0.5 | pH | 0.0905 | 0.109 | 0.0766 | met |
+| trim_half_lsb | transfer.half_lsb_p150_ph | <= 0.1 | pH | 0.1141 |  |  | open |
+| gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.172 | 3.014 | 3.33 | met |
+| nonlinearity_vbias | transfer.inl_pct | <= 1.0 | % of span | 0.6322 | 0.6891 | 0.8547 | met |
+| drift_vbias | drift.drift_ph | <= 0.5 | pH | 0.09052 | 0.1094 | 0.07657 | met |
 | trim_range_low_vbias | range.range_lo_mv | <= -180 | mV | -193.1 | -188.4 | -204.2 | met |
-| trim_range_high_vbias | range.range_hi_mv | >= 180 | mV | 234.5 | 302.0 | 218.0 | met |
+| trim_range_high_vbias | range.range_hi_mv | >= 180 | mV | 234.5 | 302 | 218 | met |
 | mux_on_resistance | mux.ron_ohm | <= 500 | ohm | 151.4 | 167.3 | 156.4 | met |
-| mux_leakage | mux.leak_na | <= 1 | nA | 0.0684 | 0.0143 | 0.422 | met |
+| mux_leakage | mux.leak_na | <= 1 | nA | 0.06838 | 0.01434 | 0.4223 | met |
 | mux_break_before_make | mux.gap_ns | >= 0 | ns | 0.294 | 0.453 | 0.191 | met |
-| dac_dnl | dac.dnl_lsb | <= 0.25 | LSB | 0.108 |  |  | met |
-| dac_unit_sigma | dac.unit_pct | <= 1.0 | % | 0.504 |  |  | met |
+| dac_dnl | dac.dnl_lsb | <= 0.25 | LSB | 0.1076 |  |  | met |
+| dac_unit_sigma | dac.unit_pct | <= 1.0 | % | 0.5045 |  |  | met |
 | comp_decision | comp.decision_ns | <= 200 | ns | 19.99 | 21.81 | 20.02 | met |
-| comp_offset | comp.offset_mv | <= 1.5 | mV | 0.898 |  |  | met |
-| comp_dynamic_offset | comp_drive.dynamic_offset_mv | >= -0.75 and <= 0.75 | mV | 0.0195 | 0.0195 | 0.0586 | met |
-| comp_idle | comp.idle_na | <= 10 | nA | 0.342 | 0.307 | 0.872 | met |
-| comp_kickback | comp.kickback_us | <= 2 | us | 0.81 | 0.968 | 0.669 | met |
-| pad_leakage | esd.leak_hot_na | <= 1 | nA | 0.173 | 0.0877 | 0.494 | met |
-| shifter_delay | shifter.delay_rise_ns | <= 50 | ns | 1.73 | 2.43 | 1.14 | met |
-| shifter_delay_fall | shifter.delay_fall_ns | <= 50 | ns | 8.41 | 9.79 | 7.6 | met |
+| comp_offset | comp.offset_mv | <= 1.5 | mV | 0.8981 |  |  | met |
+| comp_dynamic_offset | comp_drive.dynamic_offset_mv | >= -0.75 and <= 0.75 | mV | 0.01953 | 0.01953 | 0.05859 | met |
+| comp_idle | comp.idle_na | <= 10 | nA | 0.3416 | 0.3072 | 0.8716 | met |
+| comp_kickback | comp.kickback_us | <= 2 | us | 0.8097 | 0.9682 | 0.6693 | met |
+| pad_leakage | esd.leak_hot_na | <= 1 | nA | 0.1733 | 0.08769 | 0.4941 | met |
+| shifter_delay | shifter.delay_rise_ns | <= 50 | ns | 1.727 | 2.428 | 1.14 | met |
+| shifter_delay_fall | shifter.delay_fall_ns | <= 50 | ns | 8.41 | 9.789 | 7.604 | met |
 
-A row with a range gives the least and greatest value at that corner, over the VBIAS ends
-(`*_vbias`, 1.98 and 2.02 V) or over the mismatch samples. Sampled rows (`*_mismatch`,
-`dac_*`, `comp_offset`) run at tt only, with fixed seeds. Rows from `core_c` on are the
-project's own. The gain and nonlinearity of trimmed offset sensors are out of reach in this
-topology (`doc/design_review.rst`, finding L7), and the datasheet gives them against the
-offset. The readout's own configuration, `signoff/readout.toml`, checks DRC, LVS and the
-extracted readout's gain alone (section 8).
+A row with both a least and a greatest limit gives the least and greatest value at that
+corner, over the VBIAS ends (`*_vbias`, 1.98 and 2.02 V) or over the mismatch samples; a row
+with one limit gives its worst value there. Sampled rows (`*_mismatch`, `trim_*`, `pretrim_*`,
+`dac_*`, `comp_offset`) run at tt only, with fixed seeds. The stretch rows are the
+specification's aims beyond its limits: `trim_error_stretch` is missed by 0.007 pH at one of
+30 samples. Rows from `core_c` on are the project's own. The gain and nonlinearity of trimmed
+offset sensors are out of reach in this topology (`doc/design_review.rst`, finding L7), and the
+datasheet gives them against the offset. The readout's own configuration,
+`signoff/readout.toml`, checks DRC, LVS and the extracted readout's gain alone (section 8).
 
 ## 3 Ports
 
@@ -210,7 +215,7 @@ and sensor-offset benches at tt, ss_cold and ff_hot, outside CI, and writes the 
 curves into `doc/` (generator `meas/datasheet.py`).
 
 `.ci/run` calls `make test` with an empty HOME after checking the tools. Its wall time on
-this machine was 1928 s on a clean clone, with 8 threads shared with other work.
+this machine was 1554 s on a clean clone, with 8 threads shared with other work.
 
 ## 6 Open items
 
