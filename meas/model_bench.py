@@ -11,6 +11,7 @@ import subprocess
 import sys
 
 from . import figures
+from . import logic
 from . import model_fit
 from .figures import BadData
 
@@ -181,37 +182,68 @@ def site_parameters(folder, temp_c):
             "site_n": n}
 
 
-def comparator_parameters(folder):
-    values = figures.read_values(os.path.join(folder, "model_comp.dat"))
-    offset, low, high, undecided = figures.measured(values, "cmp_offset", "low", "high", "undecided")
-    if undecided > 0:
+def comparator_parameters(path):
+    """Static and dynamic offset from benches/trim_comp.sp, in V."""
+    values = figures.read_values(path)
+    trimmed, regulated, held, driven, undecided, edge = figures.measured(
+        values, "trimmed", "regulated", "trip_held", "trip_driven", "undecided", "edge")
+    if trimmed != 1:
+        raise BadData("the comparator bench found no trim current that puts OUTI at TGT")
+    if regulated != 1:
+        raise BadData("the readout does not regulate at the comparator bench's trimmed point")
+    if undecided != 0:
         raise BadData(f"the comparator did not decide in {undecided:g} trials")
-    if low <= -0.0199 or high >= 0.0199:
-        raise BadData("the comparator trip point lies outside +-20 mV")
-    return {"cmp_offset": offset}
+    if edge != 0:
+        raise BadData("a trip point lies at the end of its search window")
+    return {"cmp_offset": held, "cmp_dynamic": driven - held}
+
+
+def block_parameters(folder, header, netlist, temp_c):
+    """Every model parameter, from the readout, site and comparator block benches at this corner."""
+    spiceinit(folder)
+    simulate(folder, "model_readout", header, netlist,
+             ["model_readout.dat", "model_readout_outi.txt", "model_readout_dac.txt"])
+    params, vdsref = readout_parameters(folder, temp_c)
+    simulate(folder, "model_site", header, netlist, ["model_site.dat", "model_site.txt"], [("vdsref_v", vdsref)])
+    params.update(site_parameters(folder, temp_c))
+    simulate(folder, "trim_comp", header, netlist, ["trim_comp.dat"])
+    params.update(comparator_parameters(os.path.join(folder, "trim_comp.dat")))
+    params["temp_c"] = temp_c
+    return params
+
+
+# ---- Icarus --------------------------------------------------------------------------
+
+def build_model(folder, sources, name):
+    """Compiles the model with a testbench into FOLDER/NAME."""
+    image = os.path.join(folder, name)
+    if os.path.exists(image):
+        os.unlink(image)
+    try:
+        logic.build(sources, image)
+    except logic.BenchError as error:
+        raise RunFailed(str(error)) from None
+    return image
+
+
+def run_model(image, plusargs, log):
+    """Runs a compiled model testbench and returns what it printed."""
+    try:
+        return logic.simulate(image, plusargs, log)
+    except logic.BenchError as error:
+        raise RunFailed(str(error)) from None
 
 
 # ---- Transfers ---------------------------------------------------------------------
 
 def model_transfer(folder, params_path):
     """Compiles the model and its transfer testbench, runs it and returns the code, pH, gate and OUT."""
-    image = os.path.join(folder, "transfer_tb.vvp")
     table = os.path.join(folder, "model_transfer_sv.txt")
-    for path in (image, table):
-        if os.path.exists(path):
-            os.unlink(path)
-    log = os.path.join(folder, "model_icarus.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", image] + MODEL, cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-        if status != 0:
-            raise RunFailed(f"iverilog exit {status}, see {log}")
-        result = subprocess.run(["vvp", "-n", image, f"+params={params_path}", f"+table={table}"], cwd=folder,
-                                capture_output=True, text=True)
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RunFailed(f"vvp exit {result.returncode}, see {log}")
-    codes = re.findall(r"^code = (\d+)$", result.stdout, re.MULTILINE)
+    if os.path.exists(table):
+        os.unlink(table)
+    image = build_model(folder, MODEL, "transfer_tb.vvp")
+    text = run_model(image, [f"+params={params_path}", f"+table={table}"], os.path.join(folder, "model_icarus.log"))
+    codes = re.findall(r"^code = (\d+)$", text, re.MULTILINE)
     if len(codes) != 1:
         raise BadData("the model testbench printed no trim code")
     rows = figures.read_rows(table, ["ph", "gate", "out"])
@@ -248,25 +280,15 @@ def environment():
 
 def run():
     folder, header, netlist, temp_c = environment()
-    spiceinit(folder)
 
     # block benches and fits
-    simulate(folder, "model_readout", header, netlist,
-             ["model_readout.dat", "model_readout_outi.txt", "model_readout_dac.txt"])
-    params, vdsref = readout_parameters(folder, temp_c)
-    simulate(folder, "model_site", header, netlist, ["model_site.dat", "model_site.txt"], [("vdsref_v", vdsref)])
-    params.update(site_parameters(folder, temp_c))
-    simulate(folder, "model_comp", header, netlist, ["model_comp.dat"])
-    params.update(comparator_parameters(folder))
-    params["temp_c"] = temp_c
-    params["cmp_dynamic"] = 0.0
+    params = block_parameters(folder, header, netlist, temp_c)
     params_path = os.path.join(folder, PARAMS)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     model_fit.write_params(params_path, params, [
         f"Channel model parameters at corner {corner}, generated by meas/model_bench.py",
         f"(signoff sim signoff/channel.toml model --corner {corner}) from the block benches",
-        "benches/model_readout.sp, model_site.sp and model_comp.sp. cmp_dynamic is not",
-        "measured by these benches and is left at 0."])
+        "benches/model_readout.sp, model_site.sp and trim_comp.sp."])
     for name, _ in model_fit.PARAMETERS:
         note(f"{name} {params[name]:.6g}")
 
@@ -299,19 +321,24 @@ def run():
     show("gain_err_pct", model_fit.gain_error_pct(model_gain, transistor_gain))
 
 
-def main(argv):
+def command(name, body, argv, usage):
+    """Runs a model command's body: 0 when it printed its figures, 1 when a run or a reading failed."""
     if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     try:
-        run()
+        body()
     except (BadData, RunFailed) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        note(f"CPU time of the simulations {usage.ru_utime + usage.ru_stime:.1f} s")
+        usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        note(f"CPU time of the simulations {usage_children.ru_utime + usage_children.ru_stime:.1f} s")
     return 0
+
+
+def main(argv):
+    return command("model_bench", run, argv, __doc__)
 
 
 if __name__ == "__main__":

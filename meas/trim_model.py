@@ -5,12 +5,11 @@
 
 import os
 import re
-import resource
-import subprocess
 import sys
 
-from . import figures
+from . import model_bench, model_fit
 from .figures import BadData
+from .model_bench import RunFailed, note, show
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "rtl", "trim_ctrl.sv"), os.path.join(ROOT, "model", "ph_channel.sv"),
@@ -28,36 +27,6 @@ LEVEL_MARGIN_V = 1e-6
 
 SEARCH = ("code", "clip", "out_6p5", "out_7p5", "out_7", "out_mid")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class RunFailed(Exception):
-    """A simulation that did not run to its end."""
-
-
-def show(name, value):
-    print(f"{name} = {value:.6g}")
-
-
-def note(text):
-    print(f"note: {text}")
-
-
-# ---- Comparator ------------------------------------------------------------------
-
-def comparator_parameters(path):
-    """Static and dynamic offset from benches/trim_comp.sp, in V."""
-    values = figures.read_values(path)
-    trimmed, regulated, held, driven, undecided, edge = figures.measured(
-        values, "trimmed", "regulated", "trip_held", "trip_driven", "undecided", "edge")
-    if trimmed != 1:
-        raise BadData("the comparator bench found no trim current that puts OUTI at TGT")
-    if regulated != 1:
-        raise BadData("the readout does not regulate at the comparator bench's trimmed point")
-    if undecided != 0:
-        raise BadData(f"the comparator did not decide in {undecided:g} trials")
-    if edge != 0:
-        raise BadData("a trip point lies at the end of its search window")
-    return {"cmp_offset": held, "cmp_dynamic": driven - held}
 
 
 # ---- Trim search on the model ------------------------------------------------------
@@ -101,57 +70,21 @@ def worst(values):
 
 
 def compile_search(folder):
-    image = os.path.join(folder, "trim_search_tb.vvp")
-    if os.path.exists(image):
-        os.unlink(image)
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", image] + SOURCES, cwd=folder,
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "trim_search_icarus.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunFailed(f"iverilog exit {result.returncode}, see trim_search_icarus.log")
-    return image
+    return model_bench.build_model(folder, SOURCES, "trim_search_tb.vvp")
 
 
 def run_search(folder, image, params_path, offset):
-    result = subprocess.run(["vvp", "-n", image, f"+params={params_path}", f"+voff={offset:.6f}",
-                             f"+tgt={V7 + HALF_LSB:.6f}"], cwd=folder, capture_output=True, text=True)
     log = os.path.join(folder, f"trim_search_{offset * 1e3:+.0f}mv.log")
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RunFailed(f"vvp exit {result.returncode}, see {os.path.basename(log)}")
-    return read_search(result.stdout)
+    text = model_bench.run_model(image, [f"+params={params_path}", f"+voff={offset:.6f}",
+                                         f"+tgt={V7 + HALF_LSB:.6f}"], log)
+    return read_search(text)
 
 
 # ---- Main ------------------------------------------------------------------------
 
-def block_parameters(folder, header, netlist, temp_c):
-    """Model parameters from the block benches of the channel model and trim_comp.sp."""
-    # The fits and their decks come with the channel model.
-    from . import model_bench
-
-    try:
-        model_bench.spiceinit(folder)
-        model_bench.simulate(folder, "model_readout", header, netlist,
-                             ["model_readout.dat", "model_readout_outi.txt", "model_readout_dac.txt"])
-        params, vdsref = model_bench.readout_parameters(folder, temp_c)
-        model_bench.simulate(folder, "model_site", header, netlist, ["model_site.dat", "model_site.txt"],
-                             [("vdsref_v", vdsref)])
-        params.update(model_bench.site_parameters(folder, temp_c))
-        model_bench.simulate(folder, "trim_comp", header, netlist, ["trim_comp.dat"])
-    except model_bench.RunFailed as error:
-        raise RunFailed(str(error)) from None
-    params.update(comparator_parameters(os.path.join(folder, "trim_comp.dat")))
-    params["temp_c"] = temp_c
-    return params
-
-
 def run():
-    from . import model_bench, model_fit
-
     folder, header, netlist, temp_c = model_bench.environment()
-    params = block_parameters(folder, header, netlist, temp_c)
+    params = model_bench.block_parameters(folder, header, netlist, temp_c)
     params_path = os.path.join(folder, PARAMS)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
@@ -179,18 +112,7 @@ def run():
 
 
 def main(argv):
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        run()
-    except (BadData, RunFailed) as error:
-        print(f"trim_model: {error}", file=sys.stderr)
-        return 1
-    finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        note(f"CPU time of the simulations {usage.ru_utime + usage.ru_stime:.1f} s")
-    return 0
+    return model_bench.command("trim_model", run, argv, __doc__)
 
 
 if __name__ == "__main__":

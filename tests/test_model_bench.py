@@ -163,27 +163,6 @@ class Site(Folder):
             model_bench.site_parameters(self.folder, 27.0)
 
 
-class Comparator(Folder):
-
-    def test_known_answer(self):
-        self.write("model_comp.dat", "cmp_offset -2.5e-4\nlow -2.6e-4\nhigh -2.4e-4\nundecided 0\n")
-        self.assertEqual(model_bench.comparator_parameters(self.folder), {"cmp_offset": -2.5e-4})
-
-    def test_undecided_trial_fails(self):
-        self.write("model_comp.dat", "cmp_offset -2.5e-4\nlow -2.6e-4\nhigh -2.4e-4\nundecided 1\n")
-        with self.assertRaises(BadData):
-            model_bench.comparator_parameters(self.folder)
-
-    def test_trip_at_the_search_edge_fails(self):
-        self.write("model_comp.dat", "cmp_offset 0.01999\nlow 0.01998\nhigh 0.02\nundecided 0\n")
-        with self.assertRaises(BadData):
-            model_bench.comparator_parameters(self.folder)
-
-    def test_missing_file_fails(self):
-        with self.assertRaises(BadData):
-            model_bench.comparator_parameters(self.folder)
-
-
 class TransistorTransfer(Folder):
 
     COLUMNS = " ".join(model_bench.TRANSFER)

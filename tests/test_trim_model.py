@@ -8,7 +8,7 @@ import subprocess
 import tempfile
 import unittest
 
-from meas import trim_model
+from meas import model_bench, trim_model
 from meas.figures import BadData
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "trim_model")
@@ -41,7 +41,7 @@ class Scratch(unittest.TestCase):
 class Comparator(Scratch):
 
     def test_known_answer(self):
-        found = trim_model.comparator_parameters(os.path.join(CASES, "trim_comp.dat"))
+        found = model_bench.comparator_parameters(os.path.join(CASES, "trim_comp.dat"))
         self.assertAlmostEqual(found["cmp_offset"], -50e-6, places=12)
         self.assertAlmostEqual(found["cmp_dynamic"], 75e-6, places=12)
 
@@ -51,16 +51,16 @@ class Comparator(Scratch):
                          ("trip_held -5E-05", "trip_held 1e30")):
             with self.subTest(new=new):
                 with self.assertRaises(BadData):
-                    trim_model.comparator_parameters(self.scratch("trim_comp.dat", (old, new)))
+                    model_bench.comparator_parameters(self.scratch("trim_comp.dat", (old, new)))
 
     def test_missing_or_garbled(self):
         with self.assertRaises(BadData):
-            trim_model.comparator_parameters(os.path.join(CASES, "no_such.dat"))
+            model_bench.comparator_parameters(os.path.join(CASES, "no_such.dat"))
         for old, new in (("trip_driven 2.5E-05\n", ""), ("trip_driven 2.5E-05", "trip_driven 2.5E-05 V"),
                          ("trip_driven 2.5E-05", "trip_driven 2,5E-05")):
             with self.subTest(new=new):
                 with self.assertRaises(BadData):
-                    trim_model.comparator_parameters(self.scratch("trim_comp.dat", (old, new)))
+                    model_bench.comparator_parameters(self.scratch("trim_comp.dat", (old, new)))
 
 
 # ---- the search's printout and the errors
