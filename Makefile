@@ -98,7 +98,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet matplotlib
 
-demo: rtl $(VENV)/bin/python | $(DEMO_DIR)
+demo: rtl layout $(VENV)/bin/python | $(DEMO_DIR)
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 	$(VENV)/bin/python -m meas.demo $(CHANNEL_RUN) $(DEMO_DIR)/channel_tt.png
 

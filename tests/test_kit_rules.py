@@ -288,6 +288,62 @@ class WideMetal(Case):
 
 
 # ------------------------------------------------------------------------------
+# rule layers
+# ------------------------------------------------------------------------------
+# Each row of the rule table with the layer it must be measured on, and a
+# case just inside the rule: width, space and run (um). The layers are written
+# out here, not taken from the script, so that a row moved onto another layer
+# fails.
+RULE_LAYERS = [
+    ("M1.e",   "Metal1",    0.35, 0.21, 5.0),
+    ("M1.f",   "Metal1",    10.5, 0.55, 12.0),
+    ("M2.e",   "Metal2",    0.5,  0.23, 5.0),
+    ("M2.f",   "Metal2",    10.5, 0.55, 12.0),
+    ("M3.e",   "Metal3",    0.5,  0.23, 5.0),
+    ("M3.f",   "Metal3",    10.5, 0.55, 12.0),
+    ("M4.e",   "Metal4",    0.5,  0.23, 5.0),
+    ("M4.f",   "Metal4",    10.5, 0.55, 12.0),
+    ("M5.e",   "Metal5",    0.5,  0.23, 5.0),
+    ("M5.f",   "Metal5",    10.5, 0.55, 12.0),
+    ("TM2.bR", "TopMetal2", 6.0,  4.9,  60.0),
+]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
+
+
+class RuleLayers(Case):
+
+    def test_every_row_is_listed(self):
+        self.assertEqual(sorted(rule for rule, *_ in kit_rules.SPACING),
+                         sorted(rule for rule, *_ in RULE_LAYERS))
+
+    def test_every_metal_has_a_wide_line_rule(self):
+        wide = {layer for rule, layer, *_ in RULE_LAYERS if not rule.endswith(".e")}
+        self.assertEqual(wide, set(METALS))
+
+    def test_wide_line_on_its_own_layer(self):
+        for rule, layer, width, space, run_length in RULE_LAYERS:
+            with self.subTest(rule=rule):
+                code, figures, violations = self.measure(pair(layer, space, width=width, run=run_length))
+                self.assertEqual(code, 1)
+                self.assertEqual(figures[f"{kit_rules.key(rule)}_violations"], "1")
+                self.assertFigure(figures, f"{kit_rules.key(rule)}_min_space_um", space)
+                mine = [line for line in violations if line.startswith(f"violation {rule} ")]
+                self.assertEqual(len(mine), 1)
+                self.assertIn(f"beside {layer} wider than", mine[0])
+
+    def test_wide_line_on_another_layer_does_not_count(self):
+        for rule, layer, width, space, run_length in RULE_LAYERS:
+            for other in METALS:
+                if other == layer:
+                    continue
+                with self.subTest(rule=rule, layer=other):
+                    _, figures, violations = self.measure(pair(other, space, width=width, run=run_length))
+                    self.assertEqual(figures[f"{kit_rules.key(rule)}_violations"], "0")
+                    self.assertEqual(figures[f"{kit_rules.key(rule)}_min_space_um"], "none")
+                    self.assertFalse(any(line.startswith(f"violation {rule} ") for line in violations))
+
+
+# ------------------------------------------------------------------------------
 # inputs
 # ------------------------------------------------------------------------------
 class Inputs(Case):
