@@ -310,3 +310,74 @@ first SCK edge 2 CLK periods after LOAD_N would read a stale bit, because the
 register takes D only after the synchronisers. The datasheet now gives 5
 periods before the first edge, SCK high for 4 periods and low for 2, with SDO
 read while SCK is low, and the logic bench reads back with that timing.
+
+5.19 Channel operating points with the source-referred trim
+-----------------------------------------------------------
+
+A first cut of the source-referred trim of the plan (pH Readout Channel
+with Production Offset Trim: Architecture, sections 1 and 3: srcdrv, dac6
+making V_SET and VDSREF through a reference string, M1 on a diode stacked on
+VDSREF) was built, but it is not part of this tree, for the failures of this
+section and the next; signoff/pending lists it as not built.
+
+With dac6 making V_SET and the source driver copying it onto SRC, every
+operating point of the whole channel needs dynamic gmin stepping (about 8 s
+at tt), and a DC sweep over the code needs it again at every point, because
+Newton's first step after a code change ends in NaN on every node ("trouble
+with node s0"). The DAC alone, and the readout fed by a bench V_SET that
+steps, converge directly from the previous point, so the failure needs both
+the level shifters' flip and the source driver's loop in one solve. A
+transfer run of five trimmed sensors did not finish in 30 minutes with the
+code swept in one DC run, and took about 7 minutes with one operating point
+per search step. The cause inside the models is not found yet. The next
+attempts are a DAC netlist with fewer devices (the 35 top units as one
+device), the operating bench as a readout block bench fed by V_SET levels,
+and a search for the element that returns NaN.
+
+5.20 Whole-channel operating points at ss_cold
+----------------------------------------------
+
+At ss_cold (ss, 3.0 V, 0 C, wcs passives) the whole channel's operating point
+fails dynamic gmin, true gmin and source stepping at some codes, and ngspice's
+transient fallback of 10 us then returns an unsettled state that a search
+would read as an output: at code 16 VR sat at 0.757 V against VTAP 1.332 V and
+OUT at 0.454 V, where a settled run gives 1.732 V. The same six codes (0, 16,
+31, 32, 38, 63) converge at tt and ff_hot in about 10 s each. At ss_cold the DAC
+alone converges at codes 16 and 38, and at code 16 so do the readout fed by
+fixed V_SET and VDSREF and the channel without either the comparator or the
+pad network.
+
+Runs of the whole channel at ss_cold (the operating bench's netlist and
+sources, one operating point a code; the count is of points that ended in
+the transient fallback, out of the codes run):
+
+- Default options: 4 of 6. gminfactor 3: 4 of 6; gminfactor 2: 2 of 3;
+  gminfactor 1.5: 1 of 3; gminsteps 50: 6 of 6; gmin 1e-10: 4 of 6;
+  gminsteps 0: 3 of 3; itl1 1000, reltol 1e-3 or KLU: code 16 fails.
+- Nodesets of the DAC's code-independent nodes from a DAC-alone run: 4 of 6;
+  of the comparator's hold latch: 3 of 6.
+- A longer transient fallback (500 us, 1 ms): 4 of 6, settled where it
+  finishes, but two or three points stop with 'timestep too small'. With
+  supply ramping (``optran 1 1 0 200n 200u 50u``): 4 of 6 in the fallback,
+  five of them settled and code 31 failed, about 55 s a point.
+- A DC sweep of VDD from 0 to 3.0 V at each code: right end points, 7000 to
+  15000 iterations a code.
+- Ideal resistors in place of the DAC's rhigh: 1 of 6; in place of every
+  kit resistor of the channel: 1 of 6.
+- Every ls_up replaced by an ideal shifter (two tanh sources): 0 of 6, about
+  12 s a point, the same OUT as the converged transistor runs. Only the DAC's
+  six replaced: both of the first two codes need the fallback and code 16
+  fails (the run was stopped there); only the comparator's and the
+  mux's: 2 of 6. Weaker latch loads (0.5u/5u): 1 of 6. A static shifter
+  with a 1.2 uA load in place of the latch: 2 of 6, and two of the first
+  four codes fail at tt as well, so it was not kept.
+
+Cause: not found. The solve of the whole channel, with its nine latching
+level shifters, the comparator's hold latch and the DAC's 450 PSP devices,
+is ill-conditioned at ss_cold, and no option or shifter tried makes every
+point converge. No bench figure of the source-referred trim at ss_cold is
+trusted until every operating point of it converges without the transient
+fallback, and the trim does not land before that. Next: find which shifter
+nodes carry the failing Newton steps (the ideal shifter removes both their
+internal nodes and their latch), and a bench check that fails on any
+transient fallback.
