@@ -8,7 +8,7 @@ let offsetnow = offsetvalues[offsetindex]
 alterparam voff = $&offsetnow
 alterparam vdd = 3.3
 reset
-option temp=27
+set trimtemp = 27
 .endc
 
 .include trim.sp

@@ -3,7 +3,9 @@
 *------------------------------------------------------------------------------
 * The deck selects a pH-7 site before this block. The rule is that of the
 * trim logic, the largest code with OUT below TGT, which the tester sets to
-* V7 plus half an output LSB.
+* V7 plus half an output LSB. A reset restores the corner's temperature, so
+* each reset here is followed by the trim temperature, where the deck sets
+* trimtemp.
 
 .control
 let trimcode = 0
@@ -12,6 +14,9 @@ while trimbit >= 1
   let trimtrial = trimcode + trimbit
   alterparam code = $&trimtrial
   reset
+  if $?trimtemp
+    option temp=$trimtemp
+  end
   op
   if v(out) < v(tgts)
     let trimcode = trimtrial
@@ -20,4 +25,7 @@ while trimbit >= 1
 end
 alterparam code = $&trimcode
 reset
+if $?trimtemp
+  option temp=$trimtemp
+end
 .endc

@@ -381,3 +381,36 @@ fallback, and the trim does not land before that. Next: find which shifter
 nodes carry the failing Newton steps (the ideal shifter removes both their
 internal nodes and their latch), and a bench check that fails on any
 transient fallback.
+
+5.21 Trim search at the corner's temperature
+--------------------------------------------
+
+The drift bench set 27 C with ``option temp`` before the bench trim search,
+but the search resets the circuit before every step, and a reset restores the
+deck's own temperature. The drift rows therefore trimmed at the corner's
+temperature (0 C at ss_cold, 85 C at ff_hot) and only the supply was at 3.3 V.
+The search now sets the trim temperature again after each reset, from the
+deck's ``trimtemp``, which the drift and transfer27 benches set to 27 C.
+
+5.22 Tester trim off the least-bow code at ss_cold
+--------------------------------------------------
+
+The transfer27 bench trims the nominal sensor as the tester does (27 C,
+3.3 V, VDDD 1.2 V, VBIAS as in use) and reads it at the corner. At ss_cold
+with VBIAS at 1.98 V the search ended on code 39 and the nonlinearity was
+1.38 % of span, where code 40 gives 0.70 %. The bow moves by about 0.7 % of
+span per code at ss_cold, so code 40 is the only code that holds 1 % there at
+every VBIAS (runs of the channel deck with the code set, schematic readout,
+codes 38 to 42: 2.90, 1.38, 0.70, 1.43 and 2.14 % at 1.98 V).
+
+At a fixed code OUT falls by 0.36 mV for each millivolt of VBIAS at the trim
+condition (ss, 27 C, 3.3 V). About half of it is M1, whose current rises by
+2.7 % per 10 mV of VBIAS, and half is VGP. The replica follows the VRG tap,
+so the copy current rises by 2.8 % per 10 mV and its source-gate voltage by
+1.19 times the VBIAS step, while the site's gate does not move. OUT at code
+40 is +5.1 mV from TGT at 1.98 V and -8.8 mV at 2.02 V, and code 41 is
++12.1 mV at 2.02 V. The corner-trimmed rows at ss_cold (0 C, 3.0 V) add a
+second window, because OUT at a fixed code is 6.5 mV lower at 0 C than at
+27 C, and code 41 is only +5.9 mV from TGT there at 2.02 V. Together the two
+trims need the code-40 window to span 20.5 mV of OUT against an LSB of
+19.2 mV.

@@ -73,6 +73,26 @@ def transfer(folder):
             show(f"inl_{label}_pct", FAIL["inl"])
 
 
+def transfer27(folder):
+    """Nominal sensor trimmed at 27 C and 3.3 V, swept at the corner."""
+    table, flags = sweep(folder, "transfer27")
+    ph, out, gate = table["v-sweep"], table["v(out)"], table["v(xs0.gs)"]
+    values = figures.read_values(os.path.join(folder, "transfer27.dat"))
+    code, temp, supply = figures.measured(values, "code", "temp", "vdd")
+    if abs(min(table["v(vdd)"]) - supply) > 1e-3 or abs(max(table["v(vdd)"]) - supply) > 1e-3:
+        raise BadData(f"transfer27.txt was swept at VDD {min(table['v(vdd)']):g} V, not the corner's {supply:g} V")
+    show("code", code)
+    note(f"read at {temp:g} C and {supply:g} V")
+    if all(flags):
+        show("gain_vv", figures.gain(ph, out, gate))
+        show("inl_pct", figures.nonlinearity_pct(gate, out))
+    else:
+        lost = [p for p, flag in zip(ph, flags) if not flag]
+        note(f"the loop does not regulate at pH {', '.join(f'{p:g}' for p in lost)}")
+        show("gain_vv", FAIL["gain"])
+        show("inl_pct", FAIL["inl"])
+
+
 # ---- operating ----------------------------------------------------------------
 
 OPERATING_SWEEP = ["v-sweep", "v(out)", "v(xs0.gs)", "v(node)", "v(vdsref)", "v(outi)", "v(vdd)", "v(vk)"]
@@ -309,8 +329,8 @@ def readout(folder):
         show("gain_vv", figures.gain(ph, outi, gate))
 
 
-BENCHES = {"operating": operating, "transfer": transfer, "drift": drift, "settle": settle, "power": power, "loop": loop, "channel": channel,
-           "readout": readout}
+BENCHES = {"operating": operating, "transfer": transfer, "transfer27": transfer27, "drift": drift, "settle": settle,
+           "power": power, "loop": loop, "channel": channel, "readout": readout}
 
 
 def main(argv):

@@ -101,6 +101,39 @@ class Transfer(Case):
         self.assertFails("transfer", copy.folder)
 
 
+class Transfer27(Case):
+
+    def test_known_answer(self):
+        status, found = run("transfer27", os.path.join(CASES, "transfer27"))
+        self.assertEqual(status, 0)
+        self.assertEqual(found["code"], 40.0)
+        self.assertAlmostEqual(found["gain_vv"], 2.8, places=4)
+        self.assertAlmostEqual(found["inl_pct"], 1.0, places=3)
+
+    def test_a_lost_point_prints_failing_values(self):
+        copy = self.copy("transfer27")
+        copy.edit("transfer27.txt", "7.500000000e-01", "7.700000000e-01")
+        status, found = run("transfer27", copy.folder)
+        self.assertEqual(status, 0)
+        self.assertEqual((found["gain_vv"], found["inl_pct"]), (0.0, 100.0))
+
+    def test_sweep_at_another_supply_fails(self):
+        copy = self.copy("transfer27")
+        copy.edit("transfer27.dat", "vdd 3", "vdd 3.3")
+        self.assertFails("transfer27", copy.folder)
+
+    def test_garbled_or_missing_input_fails(self):
+        copy = self.copy("transfer27")
+        copy.edit("transfer27.txt", "v(xs0.gs)", "v(gs)")
+        self.assertFails("transfer27", copy.folder)
+        copy = self.copy("transfer27")
+        copy.edit("transfer27.dat", "temp 0", "temp O")
+        self.assertFails("transfer27", copy.folder)
+        copy = self.copy("transfer27")
+        copy.remove("transfer27.dat")
+        self.assertFails("transfer27", copy.folder)
+
+
 class Drift(Case):
 
     def test_known_answer(self):

@@ -16,7 +16,7 @@ def gate(ph, offset=0.0):
     return 0.945 - 0.053 * (ph - 7.5) - offset
 
 
-def transfer_table(gain, bow, lost_above=None, offset=0.0):
+def transfer_table(gain, bow, lost_above=None, offset=0.0, supply=3.3):
     """OUT = 2 V + gain (gate - gate at pH 7) + bow 4 x (1 - x) over the pH 4 to 10 sweep."""
     lines = [" ".join(COLUMNS)]
     for step in range(25):
@@ -24,7 +24,7 @@ def transfer_table(gain, bow, lost_above=None, offset=0.0):
         share = (ph - 4.0) / 6.0
         out = 2.0 + gain * (gate(ph, offset) - gate(7.0, offset)) + bow * 4 * share * (1 - share)
         node = 0.75 if lost_above is None or ph <= lost_above else 0.70
-        lines.append(" ".join(f"{value:.9e}" for value in (ph, out, gate(ph, offset), node, 0.75, out, 3.3, VK)))
+        lines.append(" ".join(f"{value:.9e}" for value in (ph, out, gate(ph, offset), node, 0.75, out, supply, VK)))
     return "\n".join(lines) + "\n"
 
 
@@ -53,6 +53,10 @@ def main():
     write("transfer", "transfer_p150.txt", transfer_table(2.0, 0.0, offset=0.15))
     # one code moves OUT 20 mV, the site falls 106 mV/pH: half an LSB is 0.0943 pH
     write("transfer", "transfer_p150.dat", "code 60\nout_code 2.004\nout_other 1.984\n")
+
+    # trimmed at 27 C, read at 0 C and 3.0 V: 2.8 V/V, bow 8.90 mV = 1.0 % of span
+    write("transfer27", "transfer27.txt", transfer_table(2.8, 0.008904, supply=3.0))
+    write("transfer27", "transfer27.dat", "code 40\ntemp 0\nvdd 3\n")
 
     # readout alone: gain 3.2, OUTI from 2.509 V at pH 4 to 1.491 V at pH 10
     write("readout", "readout.txt", readout_table(3.2))
