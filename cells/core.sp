@@ -3,8 +3,14 @@
 *------------------------------------------------------------------------------
 .subckt core node outi vdsref vk iref vbias vdd vss
 
+* M1 with its source resistor
+* The rhigh resistor gives M1 about the site's temperature coefficient, so its
+* share of the site current holds from 0 to 85 C and a 27 C trim keeps its C.
+* It also lowers the VBIAS coefficient of M1 from 2.7 to 2.0 % per 10 mV.
+xm1    vdd   vbias m1s  vss  sg13_hv_nmos w=2.4u  l=4u          $ 14 to 15 % of the site current at every corner
+xrm1   m1s   node  vss  rhigh w=0.5e-6 l=12e-6                 $ about 0.1 V drop
+
 * readout devices
-xm1    vdd   vbias node vss  sg13_hv_nmos w=1.1u  l=4u          $ about 2.4 uA at Vgs 1.25 V, centres the trim code near 40
 xm2_1  node  vgp   outi outi sg13_hv_pmos w=0.6u  l=4u          $ eight copy units, own n-well on OUTI, Vsg about 1.62 V at V7
 xm2_2  node  vgp   outi outi sg13_hv_pmos w=0.6u  l=4u
 xm2_3  node  vgp   outi outi sg13_hv_pmos w=0.6u  l=4u
@@ -30,7 +36,7 @@ xr4    vdsref vss  vss  rhigh w=0.5e-6 l=130.9e-6              $ VDSREF 0.75 V
 * W equals the site's, because a narrower replica moves its ratio to the
 * site by 4 % over the corners. The drain sits at 0.96 V at every corner,
 * a fixed 0.4 % against a drain at VDSREF, taken up in L.
-xmr    z     vrg   vss   vss   sg13_hv_nmos w=6u   l=7.85u        $ site current over 3.74, sets C near 15 %
+xmr    z     vrg   vss   vss   sg13_hv_nmos w=6u   l=7.79u        $ centres the trim step on the least-bow code
 
 * replica mirror, 2 to 5 into the VGP branch
 xmpa_1 z     z     vbias vbias sg13_hv_pmos w=2u   l=4u          $ five units, Vsg about 1.04 V

@@ -89,8 +89,9 @@ nominal devices.
 
 The figures of the run below are listed in the following table, one column a
 corner, as printed by ``python3 -m meas.crossings`` from the run's
-``spec/values.csv``. The run was ``make crossings`` on the design of this
-release (4 min 54 s on 6 threads). A value outside its row's limit is marked
+``spec/values.csv``, and the ``operating`` bench's inl_pct as it prints it in
+the run's log. The run was ``make crossings`` on the design of this release
+(4 min 50 s on 6 threads). A value outside its row's limit is marked
 with an asterisk.
 
 .. list-table::
@@ -109,114 +110,114 @@ with an asterisk.
      - ff_hot_rc_high
      - Limit
    * - core_c (%)
-     - 17.30
+     - 14.84
+     - 14.85
+     - 15.82
      - 14.60
-     - 15.45
-     - 15.77
-     - 14.26
-     - 13.83
-     - 17.02
-     - 14.86
-     - 18.16 *
+     - 15.28
+     - 15.53
+     - 17.54
+     - 14.21
+     - 18.38 *
      - 12 to 18
    * - core_c at VBIAS 1.98 V (%)
-     - 16.54
-     - 13.85
-     - 17.67
-     - 18.30 *
-     - 17.01
-     - 16.79
-     - 16.31
-     - 14.09
-     - 17.51
+     - 14.33
+     - 14.28
+     - 15.34
+     - 17.30
+     - 14.78
+     - 14.97
+     - 16.96
+     - 13.63
+     - 17.84
      - 12 to 18
    * - core_c at VBIAS 2.02 V (%)
-     - 14.36
-     - 15.37
-     - 16.02
-     - 16.44
-     - 14.89
-     - 14.50
-     - 17.75
-     - 11.12 *
-     - 15.88
+     - 15.35
+     - 15.41
+     - 16.29
+     - 15.10
+     - 15.79
+     - 12.19
+     - 14.60
+     - 10.27 *
+     - 15.97
      - 12 to 18
    * - core_margin (mV)
-     - 258.4
-     - 357.6
-     - 57.3
-     - 163.6
-     - 232.3
-     - 360.4
-     - 148.2
-     - 353.5
-     - 67.3
+     - 254.7
+     - 361.3
+     - 52.7
+     - 162.6
+     - 228.4
+     - 356.9
+     - 144.2
+     - 354.4
+     - 62.7
      - >= 50
    * - operating inl_pct (%)
-     - 0.79
-     - 0.57
-     - 0.43
-     - 1.16 *
-     - 0.95
-     - 0.59
-     - 0.50
+     - 0.55
      - 0.56
-     - 0.94
+     - 0.49
+     - 0.84
+     - 0.81
+     - 0.65
+     - 0.60
+     - 0.63
+     - 0.99
      - <= 1
    * - operating inl_pct at VBIAS 1.98 V (%)
      - 0.63
-     - 0.69
-     - 0.84
-     - 1.98 *
-     - 0.57
-     - 0.94
-     - 0.46
-     - 0.65
-     - 0.81
+     - 0.62
+     - 0.41
+     - 1.63 *
+     - 0.88
+     - 0.53
+     - 0.49
+     - 0.73
+     - 0.88
      - <= 1
    * - operating inl_pct at VBIAS 2.02 V (%)
-     - 0.63
-     - 0.68
-     - 0.52
-     - 1.36 *
+     - 0.48
+     - 0.69
+     - 0.57
+     - 0.97
+     - 0.74
      - 0.86
-     - 0.49
-     - 0.64
-     - 1.17 *
-     - 0.49
+     - 0.71
+     - 1.32 *
+     - 0.51
      - <= 1
    * - span_out_ph4 (V)
-     - 2.504
-     - 2.442
-     - 2.635
-     - 2.598
-     - 2.486
-     - 2.491
-     - 2.535
-     - 2.434
-     - 2.630
+     - 2.510
+     - 2.439
+     - 2.629
+     - 2.599
+     - 2.478
+     - 2.482
+     - 2.528
+     - 2.433
+     - 2.624
      - <= 2.7
    * - span_out_ph10 (V)
-     - 1.472
-     - 1.565
-     - 1.378
-     - 1.394
-     - 1.543
-     - 1.526
-     - 1.460
-     - 1.554
-     - 1.346
+     - 1.498
+     - 1.559
+     - 1.368
+     - 1.408
+     - 1.528
+     - 1.503
+     - 1.450
+     - 1.558
+     - 1.338
      - printed
    * - span_gain (V/V)
-     - 3.246
-     - 3.033
-     - 3.313
-     - 3.173
-     - 3.259
-     - 3.035
-     - 3.379
-     - 3.039
-     - 3.383
+     - 3.184
+     - 3.040
+     - 3.322
+     - 3.140
+     - 3.282
+     - 3.076
+     - 3.393
+     - 3.023
+     - 3.389
      - >= 2.7
    * - mux_on_resistance (ohm)
      - 151.4
@@ -359,24 +360,24 @@ the channel.
 ========
 
 Every block works at every crossing, and OUT at pH 4 stays below 2.7 V at
-ff, 85 C and 3.0 V (2.635 V). The misses are in the core's C and in the
+ff, 85 C and 3.0 V (2.629 V). The misses are in the core's C and in the
 nonlinearity of the short transfer that the ``operating`` bench runs on the
 core and OTA schematics:
 
-* C is 18.16 % at ff_hot_rc_high, 18.30 % at ss_hot with VBIAS at 1.98 V and
-  11.12 % at ss_cold_rc_low with VBIAS at 2.02 V, against the 12 % to 18 %
-  band of the core_c rows.
-* The nonlinearity is 1.16 % at ss_hot, 1.98 % and 1.36 % there at the two
-  VBIAS ends, and 1.17 % at ss_cold_rc_low with VBIAS at 2.02 V, against the
-  specification's 1 %.
+* C is 18.38 % at ff_hot_rc_high and 10.27 % at ss_cold_rc_low with VBIAS at
+  2.02 V, against the 12 % to 18 % band of the core_c rows.
+* The nonlinearity is 1.63 % at ss_hot with VBIAS at 1.98 V and 1.32 % at
+  ss_cold_rc_low with VBIAS at 2.02 V, against the specification's 1 %.
 
 The C misses at the swapped resistor corners come from the divider that sets
 the replica's gate (VRG). It mixes rhigh with an rppd segment for its
 temperature term, so the ratio of the two sheet resistances moves VRG by
 -4.3 mV and +7.1 mV at bcs and wcs while the MOS corner moves the other way.
-At the sign-off corners the resistor and temperature terms cancel. The
-nonlinearity at ss_hot misses with C inside its band (15.8 %), so the least-bow
-value of C moves at slow and hot; that cause has not been traced further. The
-gain (3.03 V/V at least) and OUT at pH 4 hold at every crossing, and the
-core_margin row holds everywhere. These cases stand in ``signoff/pending``
-under ``crossing_core_c`` and ``crossing_nonlinearity``.
+At the sign-off corners the resistor and temperature terms cancel. With
+VBIAS at 2.00 V the trim ends on code 41 at ss_cold_rc_low and on code 38 at
+ff_hot_rc_high, against code 40 at the sign-off corners. The nonlinearity at
+ss_hot with VBIAS at 1.98 V misses with C inside its band (17.3 %), so the
+least-bow value of C moves at slow and hot, and that cause has not been traced
+further. The gain (3.02 V/V at least) and OUT at pH 4 hold at every crossing,
+and the core_margin row holds everywhere. These cases stand in
+``signoff/pending`` under ``crossing_core_c`` and ``crossing_nonlinearity``.

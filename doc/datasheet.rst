@@ -157,8 +157,10 @@ The channel meets section 4 under the conditions in the following table.
 
 VBIAS equals V7. The VGP copy has its source on VBIAS and M2 has its source on
 OUTI, which the trim brings to V7, so both run at one source-gate voltage at
-pH 7. A part trimmed at 2.00 V and read at 1.98 or 2.02 V keeps the rows of
-section 4 (rows ``*_vbias``).
+pH 7. The trim code depends on VBIAS, which must therefore have the same value
+during the trim and in use. The VBIAS rows of section 4 trim and read with
+VBIAS at 1.98 V and again at 2.02 V. A part read at another VBIAS than its trim
+value is not covered by them.
 
 4 Electrical characteristics
 ============================
@@ -185,91 +187,98 @@ fixed-seed mismatch at tt.
      - Run
    * - Gain, pH 4 to 10 end points (V/V)
      - >= 2.7
-     - 3.25
-     - 3.03
-     - 3.31
+     - 3.18
+     - 3.04
+     - 3.32
      - extracted
      - transfer
    * - Sensitivity at 27 C (mV/pH)
      - >= 143
-     - 172.0
+     - 168.7
      -
      -
      - extracted
      - transfer
    * - Nonlinearity (% of span)
      - <= 1
-     - 0.79
-     - 0.57
-     - 0.44
+     - 0.55
+     - 0.56
+     - 0.50
      - extracted
      - transfer
    * - Nonlinearity at VBIAS 1.98 and 2.02 V (% of span)
      - <= 1
      - 0.63
      - 0.69
-     - 0.85
+     - 0.57
      - extracted
      - transfer
+   * - Nonlinearity after the tester trim at 27 C, VBIAS 1.98 to 2.02 V (% of span)
+     - <= 1
+     - 0.63
+     - 0.68
+     - 0.57
+     - extracted
+     - transfer27
    * - Nonlinearity, 10 mismatch samples (% of span)
      - <= 1
-     - 1.05
+     - 1.14
      -
      -
      - schematic
      - operating
    * - pH-7 drift, 3.0 to 3.6 V and 0 to 85 C after a 27 C trim (pH)
      - <= 0.5
-     - 0.088
-     - 0.107
-     - 0.074
+     - 0.023
+     - 0.038
+     - 0.012
      - extracted
      - drift
    * - Settling error 20 us after a site switch, 10 pF (pH)
      - <= 0.02
      - < 0.0001
-     - 0.00014
+     - < 0.0001
      - < 0.0001
      - extracted
      - settle
    * - Power (mW)
      - <= 0.5
-     - 0.474
+     - 0.475
      -
      -
      - extracted
      - power
    * - Phase margin, worst state (deg)
      - >= 45
-     - 73.1
-     - 76.2
-     - 67.0
+     - 70.8
+     - 72.9
+     - 67.9
      - extracted
      - loop
    * - Gain margin, worst state (dB)
      - >= 10
-     - 15.7
-     - 16.4
-     - 15.0
+     - 12.5
+     - 12.3
+     - 14.3
      - extracted
      - loop
    * - Whole channel: trim from a supply ramp, then pH-7 reading error (pH)
      - <= 0.2
-     - 0.062
-     - 0.006
-     - 0.028
+     - 0.003
+     - 0.023
+     - 0.007
      - extracted, trim logic in Icarus
      - channel
    * - Whole channel as above with -150 and +150 mV sensors (pH)
      - <= 0.2
-     - 0.042
+     - 0.067
      -
      -
      - extracted, trim logic in Icarus
      - channel
    * - pH-7 error after trim, 30 samples, offsets -150, 0, +150 mV (pH)
      - <= 0.2
-     - 0.127
+     - 0.131
      -
      -
      - model
@@ -284,22 +293,22 @@ fixed-seed mismatch at tt.
    * - Model gain against transistors (%)
      - <= 3
      - 0.16
-     - 0.16
+     - 0.15
      - 0.10
      - model, extracted
      - model
    * - Trim range, sensor offset at code 0 (mV)
      - <= -180
-     - -200.8
-     - -196.0
-     - -211.9
+     - -202.8
+     - -196.8
+     - -217.9
      - extracted
      - range
    * - Trim range, sensor offset at code 63 (mV)
      - >= 180
-     - 244.3
-     - 368.9
-     - 222.9
+     - 234.6
+     - 337.1
+     - 205.3
      - extracted
      - range
    * - Half an output LSB at the +150 mV site's slope (pH)
@@ -354,7 +363,7 @@ extracted readout's own reference, the comparator's static offset and its
 dynamic offset with the readout driving OUTI, and the site, M1 and M2 currents,
 fits the model to them and runs trim_ctrl's search on the model for sensor
 offsets of -150, 0 and +150 mV. The error is taken at each site's own slope at
-pH 7. The worst sample gives 0.127 pH at +150 mV, above the 0.12 pH stretch
+pH 7. The worst sample gives 0.131 pH at +150 mV, above the 0.12 pH stretch
 row. Before trim (code 32), the +150 mV sensor is held by the keeper with M2
 off, so OUT sits near 0.39 V and the reported error is about 17 pH. The
 nominal sensor reads about 1.2 pH off at code 32.
@@ -456,7 +465,7 @@ Trimmed offset sensors are characterised in the following table from the
    * - -150
      - pH 4 to 9.25 only
      -
-     - pH 4 to 8.75 only
+     - pH 4 to 9 only
      -
      - pH 4 to 9.25 only
      -
@@ -470,115 +479,115 @@ Trimmed offset sensors are characterised in the following table from the
    * - -90
      - pH 4 to 9.75 only
      -
-     - pH 4 to 9.25 only
+     - pH 4 to 9.5 only
      -
      - pH 4 to 9.75 only
      -
    * - -60
-     - 4.133
-     - 7.64
+     - 4.208
+     - 8.45
      - pH 4 to 9.75 only
      -
-     - 4.058
-     - 5.82
+     - 3.950
+     - 4.81
    * - -30
-     - 3.601
-     - 3.26
-     - 3.654
-     - 6.11
+     - 3.641
+     - 3.66
      - 3.667
-     - 2.87
-   * - -20
-     - 3.522
-     - 2.80
-     - 3.367
-     - 3.23
-     - 3.519
-     - 1.75
-   * - -10
-     - 3.331
-     - 1.28
-     - 3.262
-     - 2.47
-     - 3.455
-     - 1.38
-   * - -5
-     - 3.242
-     - 0.65
-     - 3.143
-     - 1.39
-     - 3.384
-     - 0.88
-   * - 0
-     - 3.246
-     - 0.79
-     - 3.033
-     - 0.57
-     - 3.315
-     - 0.44
-   * - 5
-     - 3.157
-     - 0.65
-     - 2.930
-     - 1.24
-     - 3.317
-     - 0.51
-   * - 10
-     - 3.072
-     - 1.19
-     - 2.928
-     - 1.17
-     - 3.248
-     - 0.51
-   * - 20
-     - 2.985
-     - 1.75
-     - 2.732
-     - 2.78
-     - 3.116
-     - 1.37
-   * - 30
-     - 2.825
+     - 6.27
+     - 3.679
      - 2.98
-     - 2.627
-     - 3.63
-     - 3.046
-     - 1.83
+   * - -20
+     - 3.444
+     - 2.05
+     - 3.375
+     - 3.32
+     - 3.529
+     - 1.84
+   * - -10
+     - 3.362
+     - 1.56
+     - 3.142
+     - 1.21
+     - 3.465
+     - 1.47
+   * - -5
+     - 3.271
+     - 0.88
+     - 3.150
+     - 1.46
+     - 3.393
+     - 0.95
+   * - 0
+     - 3.184
+     - 0.55
+     - 3.040
+     - 0.56
+     - 3.324
+     - 0.50
+   * - 5
+     - 3.100
+     - 1.06
+     - 2.936
+     - 1.20
+     - 3.256
+     - 0.50
+   * - 10
+     - 3.098
+     - 1.00
+     - 2.839
+     - 1.96
+     - 3.257
+     - 0.46
+   * - 20
+     - 2.934
+     - 2.18
+     - 2.737
+     - 2.73
+     - 3.123
+     - 1.31
+   * - 30
+     - 2.846
+     - 2.80
+     - 2.632
+     - 3.58
+     - 3.054
+     - 1.77
    * - 60
-     - 2.501
-     - 5.53
-     - 2.249
-     - 7.05
-     - 2.779
-     - 3.77
+     - 2.518
+     - 5.39
+     - 2.253
+     - 7.02
+     - 2.785
+     - 3.72
    * - 90
-     - 2.233
-     - 7.79
-     - 1.944
-     - 10.05
-     - 2.559
-     - 5.46
+     - 2.247
+     - 7.67
+     - 1.947
+     - 10.03
+     - 2.521
+     - 5.75
    * - 120
-     - 1.965
-     - 10.26
-     - 1.649
-     - 13.29
-     - 2.296
-     - 7.60
+     - 1.940
+     - 10.47
+     - 1.651
+     - 13.28
+     - 2.301
+     - 7.56
    * - 150
-     - 1.704
-     - 12.93
-     - 1.400
-     - 16.51
-     - 2.075
-     - 9.55
+     - 1.714
+     - 12.85
+     - 1.401
+     - 16.50
+     - 2.079
+     - 9.52
    * - 180
-     - 1.480
-     - 15.58
-     - 1.160
-     - 20.18
-     - 1.885
-     - 11.42
+     - 1.462
+     - 15.72
+     - 1.161
+     - 20.17
+     - 1.861
+     - 11.60
 
 Where the loop does not regulate up to pH 10, the table gives the pH range
 instead: above it OUTI falls below VK, and the keeper can hold NODE with M2
@@ -586,10 +595,10 @@ off, so the reading is lost. Gain holds at 2.7 V/V at every corner from
 -30 to +20 mV of offset. The nonlinearity grows by about 0.1 % of span a
 millivolt of offset, and it also moves by a few tenths of a percent with the
 trim residue of each code, so 1 % holds at every corner only for the nominal
-sensor within the 5 mV steps of the sweep (at tt from -5 to +5 mV). The
+sensor within the 5 mV steps of the sweep (at tt from -5 to 0 mV). The
 offset window in which every binding row holds is therefore the nominal
 sensor alone, and the gain and nonlinearity rows of the specification apply
-to it. The drift of trimmed -150 and +150 mV sensors stays below 0.05 pH at
+to it. The drift of trimmed -150 and +150 mV sensors stays below 0.14 pH at
 every corner (rows ``drift_offset_low`` and ``drift_offset_high``), and the
 trim error row covers -150, 0 and +150 mV.
 

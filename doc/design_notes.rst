@@ -42,7 +42,7 @@ The causes and the fixes as built are listed in the following table.
      - A 1.5u replica against the 6u site changes its current ratio by about
        4 % over the corners (narrow-width effect). VRG did not follow the
        pH-7 term of the surface potential (+88 uV/K)
-     - The replica has the site's width (6u/7.85u). A 12.5 kohm rppd share
+     - The replica has the site's width (6u/7.79u). A 12.5 kohm rppd share
        below VRG gives the divider its temperature term. The rhigh and rppd
        corner spreads move VRG too (by about -1.6 mV with both resistor types
        high and +2.7 mV with both low at 27 C), and at the specification's
@@ -142,6 +142,10 @@ by difference are the supply current less the other branches.
      - 6.7
 
 VDD carries 125.6 uA and VBIAS 27.6 uA, 0.470 mW in all at pH 7.
+
+The table predates M1's source resistor (section 5.22), which raised M1 to
+about 2.9 uA at tt. The power row of the README and datasheet is from the
+present circuit.
 
 5 Design failures
 =================
@@ -414,3 +418,35 @@ second window, because OUT at a fixed code is 6.5 mV lower at 0 C than at
 27 C, and code 41 is only +5.9 mV from TGT there at 2.02 V. Together the two
 trims need the code-40 window to span 20.5 mV of OUT against an LSB of
 19.2 mV.
+
+Moving the replica alone was the first attempt. At 7.72 and 7.69 um it moves
+OUT at every code by about -7 and -9 mV, which put the 27 C trim on code 40
+at every VBIAS and corner, but the ss_cold transfer bench with VBIAS at
+2.02 V then trimmed at 0 C to code 41 and read 1.21 %.
+
+The fix as built narrows both windows, so that one replica length centres
+them. M1 is 2.4 um wide with a 12 um rhigh source resistor. The resistor's
+temperature coefficient gives M1 about the site's, so M1's share of the site
+current stays at 0.145 to 0.143 from 0 to 85 C at ss and 0.144 to 0.146 at tt,
+where it fell from 0.143 to 0.121 at ss before (M1 and the site alone, NODE at
+VDSREF). It also lowers M1's VBIAS coefficient from 2.7 to 2.0 % per 10 mV.
+With the code set on the channel deck (extracted readout), OUT at code 40 at
+ss moves 2.3 to 3.5 mV from 27 C to 0 C and 12.7 mV over the VBIAS range, and
+the replica at 7.79 um puts code 40 inside the window at both trim conditions.
+Code 40 then sits 3.1 mV below TGT at the worst of the 27 C trims (VBIAS at
+1.98 V) and code 41 2.8 mV above it at the worst of the 0 C trims (2.02 V).
+At tt code 39 holds 1 % as well at 1.98 V (0.90 %), and code 41 is 5.7 mV
+above TGT at 2.02 V. ff_hot holds 1 % on codes 40 and 41. A comparator offset
+of 2 mV, about twice the comp_offset sigma of 0.9 mV, still leaves ss_cold on
+code 40. The VGP part of the VBIAS coefficient stays, because the replica
+cannot tell a VBIAS step on its tap from a threshold shift of the site, which
+it must follow over the corners.
+
+The change costs margin elsewhere. The least gain margin of the loop bench
+fell from 15.0 to 12.3 dB (limit 10 dB) and the least phase margin is
+67.9 deg (67.0 deg before), on the extracted readout. The cause of the gain
+margin change has not been traced. The smallest core saturation margin at
+ff_hot fell from 57.3 to 52.7 mV (limit 50 mV).
+Under mismatch C spans 12.3 to 18.8 % and the nonlinearity reaches 1.14 % over
+the 10 samples at tt, against 11.6 to 18.3 % and 1.05 % before, and both rows
+stay open.

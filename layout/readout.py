@@ -102,9 +102,9 @@ PAIR = [
 
 CORE = [
     # readout devices and replicas
-    ("xm1",    "n",    1.1,  4,    1,  "vdd vbias node",     "A"),
+    ("xm1",    "n",    2.4,  4,    1,  "vdd vbias m1s",      "A"),
     ("xkeep",  "n",    8,    0.5,  2,  "node vk outi",       "A"),
-    ("xmr",    "n",    6,    7.85, 1,  "z vrg vss",          "A"),
+    ("xmr",    "n",    6,    7.79, 1,  "z vrg vss",          "A"),
     ("xmrd",   "n",    6,    25.7, 1,  "zd vh vss",          "A"),
 
     # VGP sink, interdigitated
@@ -132,13 +132,16 @@ CORE = [
                 leg("xr3", "rh", 34.8, 2, "vrg vtc", True),
                 leg("xr3t", "rp", 24, 1, "vtc vdsref", True),
                 leg("xr4", "rh", 130.9, 6, "vdsref vss", True)),
+
+    # M1 source resistor
+    *leg("xrm1", "rh", 12, 1, "m1s node"),
 ]
 
 # Sections side by side, each with the gutter of spines on its left
 SECTIONS = [
     ("ota",  OTA,  ["vss", "vdd", "vbias"]),
     ("pair", PAIR, ["nb", "sa", "sb", "x1"]),
-    ("core", CORE, ["outi", "node", "vdsref", "vk", "vrg", "vh"]),
+    ("core", CORE, ["outi", "node", "vdsref", "vk", "vrg", "vh", "m1s"]),
 ]
 GUARDED = "pair"
 

@@ -33,21 +33,24 @@ def sweep(folder, name):
     return table, flags
 
 
+def nominal_figures(ph, out, gate, flags, sensitivity):
+    """Gain, optionally sensitivity, and nonlinearity of a nominal-sensor sweep."""
+    regulated = all(flags)
+    if not regulated:
+        lost = [p for p, flag in zip(ph, flags) if not flag]
+        note(f"the loop does not regulate at pH {', '.join(f'{p:g}' for p in lost)}")
+    show("gain_vv", figures.gain(ph, out, gate) if regulated else FAIL["gain"])
+    if sensitivity:
+        show("sens_mv_ph", figures.sensitivity_mv_ph(ph, out) if regulated else FAIL["sens"])
+    show("inl_pct", figures.nonlinearity_pct(gate, out) if regulated else FAIL["inl"])
+
+
 def transfer(folder):
     table, flags = sweep(folder, "transfer_nom")
     ph, out, gate = table["v-sweep"], table["v(out)"], table["v(xs0.gs)"]
     nominal = figures.read_values(os.path.join(folder, "transfer_nom.dat"))
     show("code", nominal["code"])
-    if all(flags):
-        show("gain_vv", figures.gain(ph, out, gate))
-        show("sens_mv_ph", figures.sensitivity_mv_ph(ph, out))
-        show("inl_pct", figures.nonlinearity_pct(gate, out))
-    else:
-        lost = [p for p, flag in zip(ph, flags) if not flag]
-        note(f"the loop does not regulate at pH {', '.join(f'{p:g}' for p in lost)}")
-        show("gain_vv", FAIL["gain"])
-        show("sens_mv_ph", FAIL["sens"])
-        show("inl_pct", FAIL["inl"])
+    nominal_figures(ph, out, gate, flags, sensitivity=True)
 
     for label in ("m150", "p150"):
         table, flags = sweep(folder, f"transfer_{label}")
@@ -83,14 +86,7 @@ def transfer27(folder):
         raise BadData(f"transfer27.txt was swept at VDD {min(table['v(vdd)']):g} V, not the corner's {supply:g} V")
     show("code", code)
     note(f"read at {temp:g} C and {supply:g} V")
-    if all(flags):
-        show("gain_vv", figures.gain(ph, out, gate))
-        show("inl_pct", figures.nonlinearity_pct(gate, out))
-    else:
-        lost = [p for p, flag in zip(ph, flags) if not flag]
-        note(f"the loop does not regulate at pH {', '.join(f'{p:g}' for p in lost)}")
-        show("gain_vv", FAIL["gain"])
-        show("inl_pct", FAIL["inl"])
+    nominal_figures(ph, out, gate, flags, sensitivity=False)
 
 
 # ---- operating ----------------------------------------------------------------

@@ -59,6 +59,19 @@ class Case(unittest.TestCase):
         status, _ = run(bench, folder)
         self.assertEqual(status, 1)
 
+    def assertEditFails(self, bench, name, old, new):
+        copy = self.copy(bench)
+        copy.edit(name, old, new)
+        self.assertFails(bench, copy.folder)
+
+    def assertLostPointFails(self, bench, name):
+        """NODE 20 mV off VDSREF at one point prints the failing gain and nonlinearity."""
+        copy = self.copy(bench)
+        copy.edit(name, "7.500000000e-01", "7.700000000e-01")
+        status, found = run(bench, copy.folder)
+        self.assertEqual(status, 0)
+        self.assertEqual((found["gain_vv"], found["inl_pct"]), (0.0, 100.0))
+
 
 class Transfer(Case):
 
@@ -83,19 +96,11 @@ class Transfer(Case):
         self.assertFails("transfer", copy.folder)
 
     def test_a_lost_point_prints_failing_values(self):
-        copy = self.copy("transfer")
-        copy.edit("transfer_nom.txt", "7.500000000e-01", "7.700000000e-01")
-        status, found = run("transfer", copy.folder)
-        self.assertEqual(status, 0)
-        self.assertEqual((found["gain_vv"], found["inl_pct"]), (0.0, 100.0))
+        self.assertLostPointFails("transfer", "transfer_nom.txt")
 
     def test_garbled_or_missing_input_fails(self):
-        copy = self.copy("transfer")
-        copy.edit("transfer_nom.txt", "v(xch.node)", "v(node)")
-        self.assertFails("transfer", copy.folder)
-        copy = self.copy("transfer")
-        copy.edit("transfer_nom.dat", "code 39", "code 3g")
-        self.assertFails("transfer", copy.folder)
+        self.assertEditFails("transfer", "transfer_nom.txt", "v(xch.node)", "v(node)")
+        self.assertEditFails("transfer", "transfer_nom.dat", "code 39", "code 3g")
         copy = self.copy("transfer")
         copy.remove("transfer_p150.txt")
         self.assertFails("transfer", copy.folder)
@@ -111,24 +116,14 @@ class Transfer27(Case):
         self.assertAlmostEqual(found["inl_pct"], 1.0, places=3)
 
     def test_a_lost_point_prints_failing_values(self):
-        copy = self.copy("transfer27")
-        copy.edit("transfer27.txt", "7.500000000e-01", "7.700000000e-01")
-        status, found = run("transfer27", copy.folder)
-        self.assertEqual(status, 0)
-        self.assertEqual((found["gain_vv"], found["inl_pct"]), (0.0, 100.0))
+        self.assertLostPointFails("transfer27", "transfer27.txt")
 
     def test_sweep_at_another_supply_fails(self):
-        copy = self.copy("transfer27")
-        copy.edit("transfer27.dat", "vdd 3", "vdd 3.3")
-        self.assertFails("transfer27", copy.folder)
+        self.assertEditFails("transfer27", "transfer27.dat", "vdd 3", "vdd 3.3")
 
     def test_garbled_or_missing_input_fails(self):
-        copy = self.copy("transfer27")
-        copy.edit("transfer27.txt", "v(xs0.gs)", "v(gs)")
-        self.assertFails("transfer27", copy.folder)
-        copy = self.copy("transfer27")
-        copy.edit("transfer27.dat", "temp 0", "temp O")
-        self.assertFails("transfer27", copy.folder)
+        self.assertEditFails("transfer27", "transfer27.txt", "v(xs0.gs)", "v(gs)")
+        self.assertEditFails("transfer27", "transfer27.dat", "temp 0", "temp O")
         copy = self.copy("transfer27")
         copy.remove("transfer27.dat")
         self.assertFails("transfer27", copy.folder)

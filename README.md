@@ -35,7 +35,7 @@ The blocks are listed in the following table.
 | Block | File | Function |
 |---|---|---|
 | mux4 | `cells/mux4.sp` | 4:1 hv transmission gates in the drain path, decoder with break before make |
-| core | `cells/core.sp` | M1, M2 as eight units in its own well, keeper, VBIAS divider (VH, VK, VRG, VDSREF), site-width replica and the VGP copy unit, DAC reference on VH |
+| core | `cells/core.sp` | M1 with its source resistor, M2 as eight units in its own well, keeper, VBIAS divider (VH, VK, VRG, VDSREF), site-width replica and the VGP copy unit, DAC reference on VH |
 | ota | `cells/ota.sp` | two-stage Miller OTA, degenerated PMOS input for a 5.5 uS Gm, 70 uA class-A output source |
 | readout | `cells/readout.sp` | core and OTA, with the OTA's inverting input on its own pin (sense), drawn by `layout/readout.py` (section 8) |
 | dac6 | `cells/dac6.sp` | 63 unit sinks in binary groups, 40-unit pedestal |
@@ -62,46 +62,48 @@ marked open stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| gain | transfer.gain_vv | >= 2.7 | V/V | 3.246 | 3.033 | 3.315 | met |
-| sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 172 |  |  | met |
-| nonlinearity | transfer.inl_pct | <= 1.0 | % of span | 0.7856 | 0.567 | 0.4354 | met |
-| trim_error | trim_model.err_ph | <= 0.2 | pH | 0.1274 |  |  | met |
-| trim_error_stretch | trim_model.err_ph | <= 0.12 | pH | 0.1274 |  |  | stretch, missed |
-| pretrim_error | trim_model.pretrim_ph | printed | pH | 17.75 |  |  | stretch, reported |
-| drift | drift.drift_ph | <= 0.5 | pH | 0.088 | 0.1068 | 0.07415 | met |
-| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.088 | 0.1068 | 0.07415 | stretch, met |
-| settling | settle.err_ph | <= 0.02 | pH | 0 | 0.0001367 | 0 | met |
-| power | power.power_mw | <= 0.5 | mW | 0.4739 |  |  | met |
-| function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.06224 |  |  | met |
-| function | channel.trim_err_ph | <= 0.2 | pH | 0.06224 | 0.005664 | 0.02827 | met |
-| stability | loop.pm_deg | >= 45 | deg | 73.1 | 76.25 | 66.96 | met |
-| stability_gain_margin | loop.gm_db | >= 10 | dB | 15.65 | 16.4 | 15.02 | met |
-| model_agreement | model.gain_err_pct | <= 3 | % | 0.1582 | 0.1599 | 0.1027 | met |
+| gain | transfer.gain_vv | >= 2.7 | V/V | 3.184 | 3.04 | 3.324 | met |
+| sensitivity | transfer.sens_mv_ph | >= 143 | mV/pH | 168.7 |  |  | met |
+| nonlinearity | transfer.inl_pct | <= 1.0 | % of span | 0.551 | 0.5609 | 0.4953 | met |
+| trim_error | trim_model.err_ph | <= 0.2 | pH | 0.1308 |  |  | met |
+| trim_error_stretch | trim_model.err_ph | <= 0.12 | pH | 0.1308 |  |  | stretch, missed |
+| pretrim_error | trim_model.pretrim_ph | printed | pH | 17.72 |  |  | stretch, reported |
+| drift | drift.drift_ph | <= 0.5 | pH | 0.02347 | 0.03834 | 0.01242 | met |
+| drift_stretch | drift.drift_ph | <= 0.2 | pH | 0.02347 | 0.03834 | 0.01242 | stretch, met |
+| settling | settle.err_ph | <= 0.02 | pH | 0 | 0 | 0 | met |
+| power | power.power_mw | <= 0.5 | mW | 0.4747 |  |  | met |
+| function_typ | channel.trim_err_ph | <= 0.2 | pH | 0.002835 |  |  | met |
+| function | channel.trim_err_ph | <= 0.2 | pH | 0.002835 | 0.02283 | 0.006956 | met |
+| stability | loop.pm_deg | >= 45 | deg | 70.83 | 72.88 | 67.93 | met |
+| stability_gain_margin | loop.gm_db | >= 10 | dB | 12.51 | 12.27 | 14.3 | met |
+| model_agreement | model.gain_err_pct | <= 3 | % | 0.1554 | 0.1549 | 0.1012 | met |
 | logic_bench | logic.failures | <= 0 |  | 0 |  |  | met |
 | logic_reset | reset.unknowns | <= 0 |  | 0 |  |  | met |
 | flow_violations | flow.violations | <= 0 |  | 0 |  |  | met |
 | flow_setup_slack | flow.setup_slack_ns | >= 0 | ns | 798.2 |  |  | met |
 | flow_hold_slack | flow.hold_slack_ns | >= 0 | ns | 0.1171 |  |  | met |
-| core_c | operating.c_pct | >= 12 and <= 18 | % of site current | 17.3 | 14.6 | 15.51 | met |
-| core_margin | operating.margin_mv | >= 50 | mV | 258.4 | 357.6 | 57.34 | met |
-| core_c_vbias | operating.c_pct | >= 12 and <= 18 | % of site current | 14.36 to 16.54 | 13.85 to 15.37 | 16.09 to 17.73 | met |
-| core_c_mismatch | operating.c_pct | >= 12 and <= 18 | % of site current | 11.65 to 18.29 |  |  | open |
-| nonlinearity_mismatch | operating.inl_pct | <= 1.0 | % of span | 1.049 |  |  | open |
+| core_c | operating.c_pct | >= 12 and <= 18 | % of site current | 14.84 | 14.85 | 15.88 | met |
+| core_margin | operating.margin_mv | >= 50 | mV | 254.7 | 361.3 | 52.73 | met |
+| core_c_vbias | operating.c_pct | >= 12 and <= 18 | % of site current | 14.33 to 15.35 | 14.28 to 15.41 | 15.4 to 16.35 | met |
+| core_c_mismatch | operating.c_pct | >= 12 and <= 18 | % of site current | 12.28 to 18.78 |  |  | open |
+| nonlinearity_mismatch | operating.inl_pct | <= 1.0 | % of span | 1.139 |  |  | open |
 | gain_offset_low | transfer.gain_m150_vv | >= 2.7 | V/V | 0 | 0 | 0 | open |
-| gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.704 | 1.4 | 2.075 | open |
+| gain_offset_high | transfer.gain_p150_vv | >= 2.7 | V/V | 1.714 | 1.401 | 2.079 | open |
 | nonlinearity_offset_low | transfer.inl_m150_pct | <= 1.0 | % of span | 100 | 100 | 100 | open |
-| nonlinearity_offset_high | transfer.inl_p150_pct | <= 1.0 | % of span | 12.93 | 16.51 | 9.546 | open |
-| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.04191 | 0.0263 | 0.04604 | met |
-| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.0211 | 0.04352 | 0.0272 | met |
-| function_offset | channel.trim_err_ph | <= 0.2 | pH | 0.04248 |  |  | met |
-| trim_range_low | range.range_lo_mv | <= -180 | mV | -200.8 | -196 | -211.9 | met |
-| trim_range_high | range.range_hi_mv | >= 180 | mV | 244.3 | 368.9 | 222.9 | met |
+| nonlinearity_offset_high | transfer.inl_p150_pct | <= 1.0 | % of span | 12.85 | 16.5 | 9.515 | open |
+| drift_offset_low | drift.drift_m150_ph | <= 0.5 | pH | 0.1111 | 0.07893 | 0.134 | met |
+| drift_offset_high | drift.drift_p150_ph | <= 0.5 | pH | 0.0691 | 0.08931 | 0.04599 | met |
+| function_offset | channel.trim_err_ph | <= 0.2 | pH | 0.06681 |  |  | met |
+| trim_range_low | range.range_lo_mv | <= -180 | mV | -202.8 | -196.8 | -217.9 | met |
+| trim_range_high | range.range_hi_mv | >= 180 | mV | 234.6 | 337.1 | 205.3 | met |
 | trim_half_lsb | transfer.half_lsb_p150_ph | <= 0.1 | pH | 0.1141 |  |  | open |
-| gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.172 | 3.014 | 3.33 | met |
-| nonlinearity_vbias | transfer.inl_pct | <= 1.0 | % of span | 0.6322 | 0.6891 | 0.8547 | met |
-| drift_vbias | drift.drift_ph | <= 0.5 | pH | 0.09052 | 0.1094 | 0.07657 | met |
-| trim_range_low_vbias | range.range_lo_mv | <= -180 | mV | -193.1 | -188.4 | -204.2 | met |
-| trim_range_high_vbias | range.range_hi_mv | >= 180 | mV | 234.5 | 302 | 218 | met |
+| gain_vbias | transfer.gain_vv | >= 2.7 | V/V | 3.171 | 3.025 | 3.311 | met |
+| nonlinearity_vbias | transfer.inl_pct | <= 1.0 | % of span | 0.6258 | 0.6911 | 0.5746 | met |
+| nonlinearity_trim27 | transfer27.inl_pct | <= 1.0 | % of span | 0.5565 | 0.5582 | 0.4911 | met |
+| nonlinearity_trim27_vbias | transfer27.inl_pct | <= 1.0 | % of span | 0.6307 | 0.6811 | 0.5721 | met |
+| drift_vbias | drift.drift_ph | <= 0.5 | pH | 0.02684 | 0.04294 | 0.01315 | met |
+| trim_range_low_vbias | range.range_lo_mv | <= -180 | mV | -195.2 | -189.4 | -210.3 | met |
+| trim_range_high_vbias | range.range_hi_mv | >= 180 | mV | 224.9 | 288.7 | 200.8 | met |
 | mux_on_resistance | mux.ron_ohm | <= 500 | ohm | 151.4 | 167.3 | 156.4 | met |
 | mux_leakage | mux.leak_na | <= 1 | nA | 0.06838 | 0.01434 | 0.4223 | met |
 | mux_break_before_make | mux.gap_ns | >= 0 | ns | 0.294 | 0.453 | 0.191 | met |
@@ -120,7 +122,7 @@ A row with both a least and a greatest limit gives the least and greatest value 
 corner, over the VBIAS ends (`*_vbias`, 1.98 and 2.02 V) or over the mismatch samples; a row
 with one limit gives its worst value there. Sampled rows (`*_mismatch`, `trim_*`, `pretrim_*`,
 `dac_*`, `comp_offset`) run at tt only, with fixed seeds. The stretch rows are the
-specification's aims beyond its limits: `trim_error_stretch` is missed by 0.007 pH at one of
+specification's aims beyond its limits: `trim_error_stretch` is missed by 0.011 pH at two of
 30 samples. Rows from `core_c` on are the project's own. The gain and nonlinearity of trimmed
 offset sensors are out of reach in this topology (`doc/design_review.rst`, finding L7), and the
 datasheet gives them against the offset. The readout's own configuration,
@@ -149,7 +151,9 @@ VBIAS must lie within 1 % of 2.00 V, both during the trim and in use. VDSREF, VR
 the DAC reference are taps or copies of it. The VGP copy has its source on VBIAS and M2 has its
 source on OUTI, which the trim brings to V7 = 2.00 V, so both run at one source-gate voltage at
 pH 7 when VBIAS is at its nominal value. TGT is a fixed tester voltage and does not follow
-VBIAS. The `vbias` bench trims at 2.00 V and reads at 1.98 and 2.02 V.
+VBIAS. The `vbias` bench trims at 2.00 V and reads at 1.98 and 2.02 V. The `transfer27` bench
+trims the nominal sensor as the tester does, at 27 C and 3.3 V with VBIAS at 1.98, 2.00 or
+2.02 V, and reads its transfer at each corner with the same VBIAS.
 
 ## 4 Trim sequence
 
@@ -263,7 +267,8 @@ The matched groups are drawn as in the following table.
 | xmla, xmlb | A B B A of 8u/40u units below the pair, 8u/4u dummies at both ends, one substrate guard ring around both rows |
 | xr1 to xr4 | 18 segments 0.5u wide (6, 2, 1, 2, 1 and 6 for xr1, xr1b, xr2, xr3, xr3t and xr4), spread evenly in one row |
 
-The schematics hold the unit instances above. Shorted dummies are not in the schematics
+M1's source resistor (xrm1) is one 12 um rhigh segment at the end of the resistor row. The
+schematics hold the unit instances above. Shorted dummies are not in the schematics
 because LVS drops them. xkeep, xmcs and xmps are drawn with 2, 5 and 14 fingers, and xrb, xrdeg
 and the divider legs in straight segments, which LVS merges. The segments of a divider leg are
 shortened together by the resistance of the heads that the joints add (0.099 um of rhigh and
@@ -276,9 +281,9 @@ the pad resistor, 10 pF and the comparator. The results are given in the followi
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| readout.gain_vv (V/V) | >= 2.7 | 3.20 | 3.04 | 3.33 |
-| readout.trim_ua (uA) | | 0.45 | 0.10 | 1.11 |
-| readout.area_um2 | | 49005 | | |
+| readout.gain_vv (V/V) | >= 2.7 | 3.19 | 3.02 | 3.32 |
+| readout.trim_ua (uA) | | 0.10 | -0.02 | 0.05 |
+| readout.area_um2 | | 49244 | | |
 
 The channel benches simulate the extracted readout too. The loop bench injects its test
 source between the node and sense pins, which are separate nets in the layout.
