@@ -421,7 +421,7 @@ the timing is given in CLK periods (1 us at 1 MHz) in the following table.
      - SCK high at least 4 periods, low at least 2
    * - SCK low
      - tester reads SDO and sets SDI
-     - SDI stable from the falling edge to the next rising edge
+     - SDI set while SCK is low and held until SCK falls again
    * - LOAD_N rises
      - D takes the shift register
      - at least 2 periods after the last falling SCK edge
