@@ -49,15 +49,15 @@ The blocks are listed in the following table.
 ## 2 Results
 
 The figures below come from `signoff run signoff/channel.toml` as run by `.ci/run` on a clean
-clone of the commit that added the datasheet (wall time 1554 s on 8 threads shared with other
-work). Every channel bench simulates the readout (core and OTA) from its extracted layout, with
-the extracted capacitance and no estimated wire loads inside it. The mux, DAC, comparator, pad
-and level shifters are schematics with estimated wire loads and the kit's junction areas. The
-`operating` rows (`core_c*`, `core_margin`, `nonlinearity_mismatch`) come from the core and OTA
-schematics, because that bench probes devices by name. The `trim_model` rows come from the
-model fed by the DAC and comparator schematics with mismatch, the `model` row from the model
-against the channel on the extracted readout, and the `logic`, `reset` and `flow` rows from the
-trim logic alone. Each figure's row, limit and corner are given in the following table. A row
+clone of the commit that holds SDI until SCK falls in the datasheet's port timing (wall time
+1698 s on 8 threads). Every channel bench simulates the readout (core and OTA) from its
+extracted layout, with the extracted capacitance and no estimated wire loads inside it. The
+mux, DAC, comparator, pad and level shifters are schematics with estimated wire loads and the
+kit's junction areas. The `operating` rows (`core_c*`, `core_margin`, `nonlinearity_mismatch`)
+come from the core and OTA schematics, because that bench probes devices by name. The
+`trim_model` rows come from the model fed by the DAC and comparator schematics with mismatch,
+the `model` row from the model against the channel on the extracted readout, and the `logic`,
+`reset` and `flow` rows from the trim logic alone. Each figure's row, limit and corner are given in the following table. A row
 marked open stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Status |
@@ -191,19 +191,20 @@ make test    # unit tests, logic testbench and synthesis, layout, kit rules, sig
 
 `make demo` installs matplotlib into `build/venv`, runs the channel bench and prints the site
 table. The read-back uses the one-point trim at pH 7 and the slope between the pH 6.5 and
-7.5 sites. The following output is from `make demo` on this commit.
+7.5 sites. The following output is from `make demo` on a clean clone of the commit named in
+section 2, with an empty HOME (230 s).
 
 ```
 site    pH   time   OUT (V)  pH read   error
-   0   7.0   239u    1.9895    7.062  +0.062
-   1   6.5   269u    2.0737    6.561  +0.061
-   2   7.5   299u    1.9056    7.561  +0.061
-   3   4.0   329u    2.5038    4.002  +0.002
-   0   7.0   359u    1.9895    7.062  +0.062
+   0   7.0   239u    2.0005    6.997  -0.003
+   1   6.5   269u    2.0836    6.496  -0.004
+   2   7.5   299u    1.9178    7.496  -0.004
+   3   4.0   329u    2.5104    3.922  -0.078
+   0   7.0   359u    2.0005    6.997  -0.003
 ```
 
-The trim ends at code 39 with OUT 10.5 mV below V7, so every site reads about 0.06 pH high.
-At pH 4 the bow of the transfer against the slope at pH 7 takes that back, which a two-point
+The trim ends at code 40 with OUT 0.5 mV above V7, so the sites near pH 7 read within 0.004 pH.
+At pH 4 the bow of the transfer against the slope at pH 7 gives 0.08 pH, which a two-point
 calibration would remove. The plot goes to `build/demo/channel_tt.png`. The committed copy
 `doc/channel_tt.png` was written by that command (generator `meas/demo.py`).
 
@@ -219,7 +220,8 @@ and sensor-offset benches at tt, ss_cold and ff_hot, outside CI, and writes the 
 curves into `doc/` (generator `meas/datasheet.py`).
 
 `.ci/run` calls `make test` with an empty HOME after checking the tools. Its wall time on
-this machine was 1554 s on a clean clone, with 8 threads shared with other work.
+this machine was 1698 s on a clean clone with 8 threads, within the specification's aim of
+30 minutes.
 
 ## 6 Open items
 
