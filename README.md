@@ -57,8 +57,8 @@ kit's junction areas. The `operating` rows (`core_c*`, `core_margin`, `nonlinear
 come from the core and OTA schematics, because that bench probes devices by name. The
 `trim_model` rows come from the model fed by the DAC and comparator schematics with mismatch,
 the `model` row from the model against the channel on the extracted readout, and the `logic`,
-`reset` and `flow` rows from the trim logic alone. Each figure's row, limit and corner are given in the following table. A row
-marked open stands in `signoff/pending` with its reason.
+`reset` and `flow` rows from the trim logic alone. Each figure's row, limit and corner are
+given in the following table. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
